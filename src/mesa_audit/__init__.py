@@ -1,0 +1,3 @@
+"""mesa-audit: QA kit for SKY130 standard-cell libraries."""
+
+__version__ = "0.1.0"

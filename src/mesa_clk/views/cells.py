@@ -1,0 +1,50 @@
+"""Ports of each cell, read from its schematic and Verilog model"""
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[3]
+POWER, GROUND = {"VPWR", "VPB"}, {"VGND", "VNB"}
+
+
+@dataclass(frozen=True)
+class Pin:
+    name: str
+    direction: str  # input, output or inout
+    use: str  # signal, clock, power or ground
+
+
+def schematic_ports(name: str, root: Path = ROOT) -> list[str]:
+    path = root / "cells" / "spice" / f"{name}.spice"
+    text = path.read_text()
+    found = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", text, re.M | re.I)
+    if not found:
+        raise ValueError(f"{path}: no .subckt {name}")
+    return found[1].split()
+
+
+def verilog_directions(name: str, root: Path = ROOT) -> dict[str, str]:
+    path = root / "cells" / "verilog" / f"{name}.v"
+    text = re.sub(r"//.*", "", path.read_text())
+    directions = {}
+    for direction, names in re.findall(r"\b(input|output|inout)\b([^;]*);", text):
+        for port in re.findall(r"\w+", re.sub(r"\[[^]]*\]", "", names)):
+            directions[port] = direction
+    if not directions:
+        raise ValueError(f"{path}: no port declarations")
+    return directions
+
+
+def pins(name: str, root: Path = ROOT) -> list[Pin]:
+    """Pins in the schematic's order, with the model's directions."""
+    directions = verilog_directions(name, root)
+    found = []
+    for port in schematic_ports(name, root):
+        if port not in directions:
+            raise ValueError(f"{name}: port {port} of the schematic is not in the Verilog model")
+        use = "power" if port in POWER else "ground" if port in GROUND else "clock" if "CLK" in port else "signal"
+        found.append(Pin(port, directions[port], use))
+    if missing := set(directions) - {pin.name for pin in found}:
+        raise ValueError(f"{name}: the Verilog model has ports the schematic lacks: {', '.join(sorted(missing))}")
+    return found
