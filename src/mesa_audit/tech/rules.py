@@ -32,6 +32,7 @@ RULES = {rule.name: rule for rule in [
     Rule("licon.8a", 0.08, "poly enclosure of poly licon in one direction"),
     Rule("licon.11", 0.055, "diffusion licon spacing to gate"),
     Rule("licon.14", 0.19, "poly licon spacing to diffusion"),
+    Rule("licon.9", 0.235, "poly licon spacing to p+ diffusion, with psdm.5a"),
     Rule("licon.4", 0.09, "diffusion licon spacing to npc"),
     Rule("npc.1", 0.27, "npc width"),
     Rule("licon.6", 0.1, "npc enclosure of poly licon, as drawn by the generators"),

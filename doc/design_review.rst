@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan for mesa-audit and mesa_clk went through a design review before any design work began, and each row below names the test or run of the project that covers one finding. A second design review worked from the plan and the specification alone, without simulation, and its cases are in the second table.
+
+.. list-table:: Findings of the design review
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - 1
+     - One ngspice process per point meant 2,000 to 2,700 model loads of 9 to 11 s each, or 3 to 4 hours on two cores against a 12 minute slot.
+     - critical
+     - One ngspice process per cell and corner runs all of that cell's points through ``alter``, with short windows from ``.ic`` and searches capped at eight steps.
+     - Not built yet (characterisation). That issue adds the test that counts the ngspice launches of a full ``make lib``, and its two-core time then goes into ``doc/ci.rst``.
+   * - 2
+     - The hd tables have other indexes at each corner in 411 of 414 cells, so growth at each table's centre gave a median of 2.043 where a fixed point gives 1.734.
+     - major
+     - The slow delay is interpolated at the typical table's centre, and combinational and sequential cells have separate medians (1.697 and 1.949 on hd).
+     - Not built yet (pruning study). That issue adds the test on a hand-computed five-cell example with shifted indexes and the hd run of ``mesa-audit prune``.
+   * - 3
+     - A margin of 0.10 flagged 139 of 414 hd cells, which put a locked zero-flag row for mesa_clk nearly out of reach.
+     - critical
+     - The margin is 0.25, close to the first-pass bar of Section 3.6 of "Design enablement for near/sub-threshold operation and voltage stacking", and growth is a goal per cell.
+     - Not built yet (pruning study), which adds the hd run. The goals ``prune.CELL_growth`` are already in the specification.
+   * - 4
+     - signoff runs a deck bench at one corner, so no deck can print a ratio across corners.
+     - major
+     - The pruning study is a command bench that reads the Liberty files of both corners and declares ``no_corners`` with its reason.
+     - Not built yet (pruning study). The ``prune`` bench goes into ``signoff/mesa_clk.toml`` with that issue.
+   * - 5
+     - At 0.8 of the kit's area (three columns) the delay cell gave either 0.16 ns or 0.63 ns with 205 ps of slew, against a window of 0.45 to 0.60 ns.
+     - major
+     - The delay cell's area goal is 1.0 (four columns), and its rising and falling delays must each lie within 0.45 to 0.60 ns.
+     - The delay bench gives ``delay_rise_1`` and ``delay_fall_1`` for ``mesa_clk__delay_1``. The sizing study is not built yet (sizing study).
+   * - 6
+     - Least energy with only a slew filter picks the smallest devices, which gives a delay cell near 0.2 ns and the same sizes for drives 1, 2 and 4.
+     - major
+     - Each cell is sized at its drive's load of 5, 10 or 20 fF, with slew at most 150 ps at tt and 300 ps at ss, and delay cells within their delay window.
+     - Not built yet (sizing study), which writes one table per cell.
+   * - 7
+     - A tap cell swaps nsdm and psdm at its sides, so ``WELL.CONTINUITY`` would flag ``mesa_clk__tap_1`` and the clean library would fail its own audit.
+     - major
+     - Declared tap cells are exempt from the implant bands only, and their n-well and hvtp are still checked.
+     - Not built yet (audit kit: wells family). That issue adds the test in both directions and the CI audit of the clean mesa_clk ahead of any planted fault.
+   * - 8
+     - Hashed edge profiles still left about 450,000 pairs on hd, near 11 minutes against a budget of one minute.
+     - major
+     - Each edge is tested alone against half of each spacing rule, and only shapes that cross an edge and edges that fail are paired. Top and bottom bands are judged once per cell.
+     - Not built yet (audit kit: abutment family). That issue adds the test that bounds the pairs judged on hd and the one-core time of the hd run.
+   * - 9
+     - hd has no prBoundary, and a bounding-box fallback would give 1,311 false ``LEF.SIZE``, ``GRID.ORIGIN`` and ``GRID.SITE`` findings.
+     - major
+     - The boundary is the prBoundary, else the areaid.sc marker, else the LEF SIZE with a ``GRID.BOUNDARY`` finding, and never the bounding box.
+     - Not built yet (audit kit: library reader and grid family). That issue adds the test on ``sky130_fd_sc_hd__inv_1``.
+   * - 10
+     - A bisection from the other side shares the nominal measurement, edge and threshold with the setup search, so a bug on the falling clock edge passes both.
+     - major
+     - An independently written deck on the same extracted netlist measures CLK-Q at 10 ns and at the reported offset on the rising edge and expects a ratio of 1.05 ± 0.01.
+     - Not built yet (CLK-Q and setup study). That deck runs in pytest.
+   * - 11
+     - A bare capacitor draws C V squared from VPWR on the rising edge only, so the energy hand check was off by a factor of 2.
+     - minor
+     - Rising plus falling energy is compared with C V squared, within 2 %.
+     - Not built yet (energy benches). The energy test comes with them.
+   * - 12
+     - Four minutes of characterisation on 8 cores take 16 on 2, and the plan's own estimates summed to 59 minutes.
+     - major
+     - The budget is 45 minutes on two cores, set from the time of every step under ``taskset -c 0,1`` and kept in ``doc/ci.rst``.
+     - The two-core timing table in ``doc/ci.rst``, for the steps built so far. Characterisation and the block join it as they are built (CI timing).
+
+.. list-table:: Cases of the second design review
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - If S returns during a handover, both enables of the mux can rise. With periods of 7 ns on A0 and 10 ns on A1, S falling 0.3 ns after A1's first stage has taken a 1 gives X a 0.3 ns low pulse, which one switch of S at each of the 16 phases never shows.
+     - critical
+     - The mux holds its select internally and takes a new S only once the previous handover has finished. Benches reverse S at each stage of a handover and measure the high and low pulses of X.
+     - Not built yet (glitch-free mux), on the pending list.
+   * - 2
+     - The dividers have only minimum pulse widths on CLK, so a 0.40 ns clock that meets 0.15 ns high and low passes timing analysis while a 0.45 ns feedback loop misses a toggle.
+     - major
+     - The shortest CLK period at which each divider still divides is characterised at both corners and written as the Liberty minimum period of CLK. A test checks that a shorter clock is reported as a violation.
+     - Not built yet (characterisation), on the pending list.
+   * - 3
+     - Energy from VPWR alone makes load moved onto the input pin look like a saving. A div2 at 30 fJ with a 7 fF CLK pin reports 0.75 against a kit divider at 40 fJ with a 2 fF pin, where the full ratio is 52.7 over 46.5 fJ, or 1.13.
+     - major
+     - Each input's charge per rising edge times VDD is added to the VPWR energy of both the cell and its kit equivalent, over whole output periods.
+     - The schematic sweep of the delay cell in ``doc/studies.rst`` already counts input charge this way. The energy benches and the sizing study are not built yet (energy benches, sizing study) and are on the pending list with this rule.
