@@ -1,0 +1,53 @@
+# mesa-audit and mesa_clk
+
+PYTHON_311 ?= python3.11
+VENV := .venv
+PY := $(VENV)/bin/python
+CELLS := mesa_clk__delay_1 mesa_clk__tap_1
+CONFIG := signoff/mesa_clk.toml
+
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LAYOUT_SOURCES := $(wildcard src/mesa_audit/tech/*.py src/mesa_clk/layout/*.py)
+
+.PHONY: all venv gds lef extract sweep signoff test clean
+
+all: venv gds lef
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt pyproject.toml
+	$(PYTHON_311) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip==23.2.1
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	$(VENV)/bin/pip install --quiet --no-deps -e .
+	touch $@
+
+gds: $(GDS)
+
+build/gds/%.gds: $(LAYOUT_SOURCES) $(VENV)/.installed
+	$(PY) -m mesa_clk.layout.build $*
+
+lef: $(LEF)
+
+build/lef/%.lef: build/gds/%.gds scripts/lef.tcl cells/spice/%.spice cells/verilog/%.v
+	$(PY) -m mesa_clk.views.lef $*
+
+extract: $(EXTRACTED)
+
+build/extracted/%.spice: build/gds/%.gds cells/spice/%.spice
+	signoff extract $(CONFIG) $*
+
+sweep: venv
+	$(PY) -m mesa_clk.studies.delay_sweep
+
+signoff: gds lef extract
+	signoff run $(CONFIG)
+
+test: venv
+	$(PY) -m pytest
+	$(MAKE) signoff
+
+clean:
+	rm -rf build
