@@ -66,7 +66,7 @@ The plan for mesa-audit and mesa_clk went through a design review before any des
      - A bare capacitor draws C V squared from VPWR on the rising edge only, so the energy hand check was off by a factor of 2.
      - minor
      - Rising plus falling energy is compared with C V squared, within 2 %.
-     - Not built yet (energy benches). The energy test comes with them.
+     - ``tests/test_delay_sweep.py`` compares the delay sweep's energy measurement on an ideal switch with a bare 5 fF load against C V squared over 2 per transition (8.1 fJ), within 2 %. The energy benches are not built yet (energy benches), and their own test comes with them.
    * - 12
      - Four minutes of characterisation on 8 cores take 16 on 2, and the plan's own estimates summed to 59 minutes.
      - major
