@@ -20,7 +20,10 @@ class LAYER(LayerMap):
 
     # front end
     DIFF: Layer = (65, 20)
+    DIFF_LABEL: Layer = (65, 6)
+    DIFF_PIN: Layer = (65, 16)
     TAP: Layer = (65, 44)
+    TAP_LABEL: Layer = (65, 5)
     POLY: Layer = (66, 20)
     POLY_LABEL: Layer = (66, 5)
     POLY_PIN: Layer = (66, 16)

@@ -31,7 +31,8 @@ def write_lef(name: str, gds: Path, lef: Path, work: Path) -> None:
     (work / f"{name}.log").write_text(run.stdout + run.stderr)
     if run.returncode or not lef.is_file():
         raise RuntimeError(f"magic did not write {lef}; see {work / (name + '.log')}")
-    # Magic stamps nothing variable into the LEF, so the file is compared as it is.
+    lef.write_text(f"# {name}: written by Magic from build/gds/{name}.gds with scripts/lef.tcl (make lef); do not edit\n"
+                   + lef.read_text())
 
 
 def main(argv=None) -> int:
