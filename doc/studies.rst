@@ -14,7 +14,7 @@ A point is in the window when both delays lie within the specification's 0.45 to
 
 .. include:: delay_sweep.rst
 
-The cell takes L = 0.5 um, Wp = 0.79 um in stages 1 and 2, Wp = 0.55 um and Wn = 0.5 um in stages 3 and 4. Of the points in the window it is the one whose rising and falling delays differ by less than the 20 ps of the specification's balance row and that draws the least energy. The points at L = 0.55 and 0.6 um are also in the window but differ by 21.8 ps or more.
+The cell takes L = 0.5 um, Wp = 0.79 um in stages 1 and 2, Wp = 0.55 um and Wn = 0.5 um in stages 3 and 4. Of the points in the window it is the one whose rising and falling delays differ by less than the 20 ps of the specification's balance row and that draws the least energy. The other points in the window differ by 21.8 ps or more.
 
 The ss models reject an hvt pfet of W = 0.42 um with L from 0.5 to 0.6 um (a BSIM4 parameter check fails), so the sweep starts the pfets at 0.55 um.
 

@@ -2,15 +2,14 @@
 
 from mesa_audit.tech import rule
 
-from .mos import LI_END, LICON, Stack, diffusion_contacts, gate, mcon, poly_contact, strap
+from .mos import ENDCAP, LI_END, LICON, Stack, diffusion_contacts, gate, mcon, poly_contact, strap
 from .template import CELL_HEIGHT, ROW_HEIGHT, frame, mirror, snap
 
-ENDCAP = 0.13
 LEFT = 0.135  # diffusion stays half of difftap.3 inside the cell
 
 # Sizes from the schematic sweep in doc/studies.rst; cells/spice carries the same values.
 SIZES = {"mesa_clk__delay_1": {"long": 0.5, "wn_bottom": 0.42, "wp_bottom": 0.79, "wn_top": 0.5, "wp_top": 0.55}}
-POLY_SPACE = 0.21
+POLY_SPACE = rule("poly.2")
 
 # bottom-half heights; the top half is their mirror about VPWR
 NDIFF_BOTTOM = 0.235

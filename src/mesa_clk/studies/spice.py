@@ -48,7 +48,7 @@ def run(deck: str, folder: Path, timeout: int = 900) -> str:
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "deck.sp"
     path.write_text(deck)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset rndseed=1\nset ngbehavior=hsa\n")
     try:
         done = subprocess.run([ngspice, "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
