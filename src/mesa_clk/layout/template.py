@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import gdsfactory as gf
 
-from mesa_audit.tech import LAYER, RAIL_WIDTH, rule
+from mesa_audit.tech import LAYER, PIN_LAYERS, RAIL_WIDTH, rule
 
 SITE_WIDTH = 0.46
 ROW_HEIGHT = 2.72
@@ -57,8 +57,7 @@ class Cell:
 
     def pin(self, name, layer_name, x0, y0, x1, y1):
         """A pin shape with its label at the centre, on a routing layer's pin and label purposes."""
-        drawing, pin, label = {"li1": (LAYER.LI1, LAYER.LI1_PIN, LAYER.LI1_LABEL),
-                               "met1": (LAYER.MET1, LAYER.MET1_PIN, LAYER.MET1_LABEL)}[layer_name]
+        _, pin, label = PIN_LAYERS[layer_name]
         self.rect(pin, x0, y0, x1, y1)
         self.label(name, label, (x0 + x1) / 2, (y0 + y1) / 2)
 
