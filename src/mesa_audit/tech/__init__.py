@@ -4,7 +4,7 @@ from functools import partial
 
 import gdsfactory as gf
 
-from .layers import LAYER, PIN_LAYERS, layer_tuple
+from .layers import CUTS, LAYER, PIN_LAYERS, SUPPLY_USES, WELL_LAYERS, layer_tuple
 from .rules import RULES, rule
 from .tracks import KITS, TechLefError, Track, kit_tracks, read_tracks
 
@@ -21,5 +21,5 @@ CROSS_SECTIONS = {"poly": poly, "li1": li1, "met1": met1, "rail": rail}
 PDK = gf.Pdk(name="mesa_sky130", layers=LAYER, cross_sections=CROSS_SECTIONS)
 PDK.activate()
 
-__all__ = ["CROSS_SECTIONS", "KITS", "LAYER", "PDK", "PIN_LAYERS", "RAIL_WIDTH", "RULES", "TechLefError", "Track",
-           "kit_tracks", "layer_tuple", "read_tracks", "rule"]
+__all__ = ["CROSS_SECTIONS", "CUTS", "KITS", "LAYER", "PDK", "PIN_LAYERS", "RAIL_WIDTH", "RULES", "SUPPLY_USES", "TechLefError",
+           "Track", "WELL_LAYERS", "kit_tracks", "layer_tuple", "read_tracks", "rule"]

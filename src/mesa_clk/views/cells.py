@@ -4,8 +4,9 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from mesa_audit.tech import SUPPLY_USES
+
 ROOT = Path(__file__).resolve().parents[3]
-POWER, GROUND = {"VPWR", "VPB"}, {"VGND", "VNB"}
 
 
 @dataclass(frozen=True)
@@ -43,7 +44,7 @@ def pins(name: str, root: Path = ROOT) -> list[Pin]:
     for port in schematic_ports(name, root):
         if port not in directions:
             raise ValueError(f"{name}: port {port} of the schematic is not in the Verilog model")
-        use = "power" if port in POWER else "ground" if port in GROUND else "clock" if "CLK" in port else "signal"
+        use = SUPPLY_USES.get(port, "").lower() or ("clock" if "CLK" in port else "signal")
         found.append(Pin(port, directions[port], use))
     if missing := set(directions) - {pin.name for pin in found}:
         raise ValueError(f"{name}: the Verilog model has ports the schematic lacks: {', '.join(sorted(missing))}")
