@@ -5,15 +5,16 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CELLS := mesa_clk__delay_1 mesa_clk__tap_1
 CONFIG := signoff/mesa_clk.toml
+AUDIT_LIBRARY ?= sky130_fd_sc_hd
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LAYOUT_SOURCES := $(wildcard src/mesa_audit/tech/*.py src/mesa_clk/layout/*.py)
 
-.PHONY: all venv gds lef extract sweep signoff test clean
+.PHONY: all venv gds lef extract audit audit-mesa_clk sweep signoff test clean
 
-all: venv gds lef
+all: venv gds lef audit
 
 venv: $(VENV)/.installed
 
@@ -39,6 +40,13 @@ extract: $(EXTRACTED)
 build/extracted/%.spice: build/gds/%.gds cells/spice/%.spice
 	signoff extract $(CONFIG) $*
 
+# Another library's findings are reported, not failed on; only an input the audit can't read (exit 2) stops the build.
+audit: venv
+	$(PY) -m mesa_audit check --library audit/$(AUDIT_LIBRARY).toml || [ $$? -eq 1 ]
+
+audit-mesa_clk: gds
+	$(PY) -m mesa_audit check --library audit/mesa_clk.toml
+
 sweep: venv
 	$(PY) -m mesa_clk.studies.delay_sweep
 
@@ -47,6 +55,7 @@ signoff: gds lef extract
 
 test: venv
 	$(PY) -m pytest
+	$(MAKE) audit audit-mesa_clk
 	$(MAKE) signoff
 
 clean:

@@ -56,7 +56,7 @@ The plan for mesa-audit and mesa_clk went through a design review before any des
      - hd has no prBoundary, and a bounding-box fallback would give 1,311 false ``LEF.SIZE``, ``GRID.ORIGIN`` and ``GRID.SITE`` findings.
      - major
      - The boundary is the prBoundary, else the areaid.sc marker, else the LEF SIZE with a ``GRID.BOUNDARY`` finding, and never the bounding box.
-     - Not built yet (audit kit: library reader and grid family). That issue adds the test on ``sky130_fd_sc_hd__inv_1``.
+     - ``tests/test_audit_hd.py`` reads ``sky130_fd_sc_hd__inv_1`` from the kit and finds its boundary on areaid.sc, 0, 0 to 1.38, 2.72. ``tests/test_audit_grid.py`` holds a cell with neither marker, which is reported as ``GRID.BOUNDARY`` and measured by its LEF SIZE. The hd audit in ``doc/audit_sky130_fd_sc_hd.rst`` reports no ``LEF.SIZE``, ``GRID.ORIGIN`` or ``GRID.SITE`` finding.
    * - 10
      - A bisection from the other side shares the nominal measurement, edge and threshold with the setup search, so a bug on the falling clock edge passes both.
      - major
@@ -72,6 +72,43 @@ The plan for mesa-audit and mesa_clk went through a design review before any des
      - major
      - The budget is 45 minutes on two cores, set from the time of every step under ``taskset -c 0,1`` and kept in ``doc/ci.rst``.
      - The two-core timing table in ``doc/ci.rst``, for the steps built so far. Characterisation and the block join it as they are built (CI timing).
+
+A review of the plan for the next five pieces of work, made after the first cells were signed off, added the rows below.
+
+.. list-table:: Findings of the review after the first cells
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - 13
+     - At power-up with A1 stopped, RESET_B low and S at 0, a held select that comes up at 1 waits for A1's enable, so X stays low with A0 running.
+     - critical
+     - While RESET_B is low the held select follows S.
+     - Not built yet (glitch-free mux), on the pending list.
+   * - 14
+     - Pin access on li1 tracks alone counts no point on either pin of ``sky130_fd_sc_hd__inv_1``, and none on 149 of 1,693 li1 signal pins of hd, which OpenROAD reaches.
+     - major
+     - Access points are counted as OpenROAD's detailed router takes them, each with its kind.
+     - Not built yet (audit kit: pin access), on the pending list. ``GRID.PIN_TRACK`` reports the same ``inv_1`` pins, and ``doc/audit_sky130_fd_sc_hd.rst`` explains why.
+   * - 15
+     - hd has real findings, so an audit that exits 1 on them would stop ``make all`` at the README's first command.
+     - major
+     - The audit of another library reports its findings and stops the build only on exit 2, and CI compares the hd counts per rule with the committed report.
+     - ``make audit`` accepts exit 1 and stops on 2. ``tests/test_audit_report.py`` runs the hd audit and compares its counts per rule with the table in ``doc/audit_sky130_fd_sc_hd.rst``.
+   * - 16
+     - Twelve five-by-five constraint tables of the mux at eight search steps are about 2,400 transients a corner, or 21 minutes for one process.
+     - major
+     - Constraint tables of three by three, searches started from the neighbour's bracket, and a point count per cell and arc written before coding.
+     - Not built yet (characterisation), on the pending list.
+   * - 17
+     - Taps at 27.5 and 55.5 um in a 60 um row pass a test of one tap per pitch from both ends, yet leave diffusion 27 um from a tap.
+     - major
+     - The first tap within half a pitch of each row end and of each blockage, then at most one pitch apart.
+     - Not built yet (block, audit kit: wells), on the pending list.
 
 .. list-table:: Cases of the second design review
    :header-rows: 1
