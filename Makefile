@@ -53,7 +53,7 @@ sweep: venv
 signoff: gds lef extract
 	signoff run $(CONFIG)
 
-test: venv
+test: venv gds lef
 	$(PY) -m pytest
 	$(MAKE) audit audit-mesa_clk
 	$(MAKE) signoff

@@ -29,11 +29,11 @@ The library file
    * - ``row_site``
      - The site whose height is the row height
    * - ``pin_layers``
-     - The routing layers that carry signal pins
+     - The routing layers that carry signal pins, for the pin access family
    * - ``tap_cells``
-     - The library's tap cells
+     - The library's tap cells, for the wells family
 
-``--pin-layers`` and ``--tap-cell`` on the command line take the place of the file's values. Relative paths are taken from the folder where you run the command. Everything else comes from the library itself: the sites from the LEF SITE statements, the tracks from the PITCH and OFFSET of each routing layer, and the rails from the supply pin shapes that run the full width of most cells.
+``--pin-layers`` and ``--tap-cell`` on the command line take the place of the file's values. Both are checked when the library is read, but no family built so far uses them: the pin access and wells families are not built yet, and the grid and LEF families judge pins on every routing layer. Relative paths are taken from the folder where you run the command. Everything else comes from the library itself: the sites from the LEF SITE statements, the tracks from the PITCH and OFFSET of each routing layer, and the rails from the supply pin shapes that run the full width of most cells.
 
 Every macro of the LEF files is audited, and each must have a cell of the same name in the GDS. Cells of the GDS with no macro are not audited. Shapes are taken from the cell and every cell below it, but labels only from the cell itself, because a label inside a child cell names one of the child's nets.
 
@@ -54,7 +54,7 @@ Each finding holds its rule, cell, orientation, a box in um, the measured value,
    * - ``markers.lyrdb``
      - A KLayout marker database with one category per rule, to load over the GDS
 
-The command exits with 0 when no finding is an error, 1 when one is, and 2 when an input is missing, empty or can't be parsed. Every rule below reports errors. The LEF reader refuses any statement it does not know, so a garbled file stops the audit rather than being read in part.
+The command exits with 0 when no finding is an error, 1 when one is, 2 when an input is missing, empty or can't be parsed, and 3 when the audit itself fails. Every rule below reports errors. The LEF reader refuses any statement it does not know, so a garbled file stops the audit rather than being read in part.
 
 Cell boundary
 -------------
@@ -85,7 +85,7 @@ Rules
      - 0.005 um
      - kit rule x.2
    * - ``GRID.PIN_TRACK``
-     - Every shape of a signal pin on a routing layer is crossed by a track of its own layer. A track crosses a shape when its line meets the shape, edges included. The value is the distance to the nearest track.
+     - Every shape of a signal pin on a routing layer is crossed by a track of its own layer, in every column and row where the cell may be placed, plain and mirrored. A track crosses a shape when its line meets the shape, edges included. The value is the distance to the nearest track in the placement where the shape lies farthest from one.
      - one track
      - technology LEF PITCH and OFFSET
    * - ``GRID.BOUNDARY``
@@ -97,7 +97,7 @@ Rules
      - 0 um
      - LEF SIZE
    * - ``LEF.PIN_SHAPE``
-     - Every LEF pin shape on a routing layer lies inside drawn metal of that layer on the net that carries the pin's label. The net is followed from the labelled shapes through mcon and the vias, so a pin's li1 may be reached from a label on its met1 rail.
+     - Every LEF pin shape on a routing layer lies inside drawn metal of that layer on the net that carries the pin's label. The net is followed from the labelled shapes through mcon and the vias, so a pin's li1 may be reached from a label on its met1 rail. Where that leaves a shape outside, the net is followed through licon to poly, to diffusion outside the gates and to taps as well, because the kit's LEF joins li1 that only poly connects.
      - 0 um² outside
      - LEF PIN PORT, GDS labels
    * - ``LEF.PIN_SET``
@@ -111,4 +111,4 @@ Rules
 
 Labels count when they stand on the label or pin purpose of a routing layer (li1 to met5) or of a well (nwell 64/5 and 64/16, pwell 64/59 and 122/16). The well pins VPB and VNB are held by ``LEF.PIN_SET`` only. Their LEF shapes are not compared with drawn wells, because the p-well of a cell is often not drawn at all.
 
-Tracks are counted from the cell's own origin. This holds for a cell placed in a row in any orientation, because the unithd site is one li1 pitch wide and eight met1 pitches high, and each track offset is half a pitch.
+Tracks are counted from the cell's origin placed at every site of a row and in every row, so a layer takes as many track positions across a cell as its pitch needs to repeat over the site width (vertical tracks) or the row height (horizontal tracks). For li1 to met3 that is one position, because the unithd site is one li1 and met2 pitch wide and the row is eight met1 and four met3 pitches high. met4 takes two and met5 five.

@@ -3,6 +3,7 @@
 import argparse
 import sys
 import time
+import traceback
 from collections import Counter
 from pathlib import Path
 
@@ -69,6 +70,11 @@ def main(argv=None) -> int:
     except InputError as error:
         print(f"mesa-audit: error: {error}", file=sys.stderr)
         return 2
+    except Exception:
+        # A crash must never read as a list of findings, which make audit accepts for another library.
+        traceback.print_exc()
+        print("mesa-audit: the audit itself failed, so nothing was judged", file=sys.stderr)
+        return 3
 
 
 if __name__ == "__main__":

@@ -65,6 +65,8 @@ class Tokens:
             text = path.read_text(errors="replace")
         except OSError as error:
             raise InputError(f"can't read LEF {path}: {error.strerror}") from None
+        if not text.strip():
+            raise InputError(f"{path} is empty")
         self.items = []
         for number, line in enumerate(text.splitlines(), 1):
             found = re.findall(r'"[^"]*"|#.*$|;|[^\s;]+', line)
@@ -169,7 +171,10 @@ def read_macro(tokens: Tokens, name: str, source: str, line: int) -> MacroHeader
             pin = read_pin(tokens, tokens.next())
             macro.pins[pin.name] = pin
             continue
-        if keyword in ("OBS", "DENSITY"):
+        if keyword == "OBS":
+            skip_shapes(tokens, f"the OBS of {name}")
+            continue
+        if keyword == "DENSITY":
             tokens.skip_to_end()
             continue
         words = tokens.statement()
@@ -202,7 +207,7 @@ def read_pin(tokens: Tokens, name: str) -> PinHeader:
             tokens.next()
             return PinHeader(name, direction, use)
         if keyword == "PORT":
-            tokens.skip_to_end()
+            skip_shapes(tokens, f"a PORT of pin {name}")
             continue
         words = tokens.statement()
         if keyword == "DIRECTION":
@@ -215,3 +220,17 @@ def read_pin(tokens: Tokens, name: str) -> PinHeader:
             use = words[0]
         elif keyword not in PIN_STATEMENTS and not keyword.startswith("ANTENNA"):
             raise InputError(f"{where}: unknown statement {keyword!r} in PIN {name}")
+
+
+def skip_shapes(tokens: Tokens, owner: str) -> None:
+    """Skip a PORT or OBS past its END; refuses a shape before any LAYER, which KLayout's reader drops unread."""
+    layer = False
+    while True:
+        where = tokens.where()
+        keyword = tokens.next()
+        if keyword == "END":
+            return
+        tokens.statement()
+        layer = layer or keyword == "LAYER"
+        if keyword in ("RECT", "POLYGON", "PATH") and not layer:
+            raise InputError(f"{where}: {keyword} before any LAYER in {owner}")

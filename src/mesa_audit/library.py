@@ -77,6 +77,9 @@ class Profile:
             raise InputError(f"{path}: unknown keys {', '.join(sorted(unknown))}")
         if missing := {"name", "gds", "lef", "tech_lef", "row_site", "pin_layers"} - set(data):
             raise InputError(f"{path}: missing keys {', '.join(sorted(missing))}")
+        for key in ("name", "tech_lef", "row_site"):
+            if not isinstance(data[key], str):
+                raise InputError(f"{path}: {key} must be a string")
         for key in ("gds", "lef", "pin_layers", "tap_cells"):
             if key in data and not (isinstance(data[key], list) and all(isinstance(item, str) for item in data[key])):
                 raise InputError(f"{path}: {key} must be a list of strings")
@@ -204,6 +207,8 @@ class Library:
         self.lef_files = [path for pattern in profile.lef for path in expand(pattern)]
         for path in self.lef_files:
             sites, headers = read_headers(path)
+            if not sites and not headers:
+                raise InputError(f"{path} defines no SITE and no MACRO")
             self.sites.update(sites)
             geometry = read_layout(path, lef_options()) if headers else None
             for name, header in headers.items():
@@ -223,6 +228,8 @@ class Library:
             if not layout.cells():
                 raise InputError(f"{path} holds no cell")
             for cell in layout.each_cell():
+                if cell.name in found and cell.name in self.macros:
+                    raise InputError(f"cell {cell.name} is in both {found[cell.name].source} and {path}")
                 found.setdefault(cell.name, GdsCell(layout, cell, path))
         if missing := sorted(set(self.macros) - set(found)):
             raise InputError(f"the GDS has no cell for {len(missing)} LEF macros, first {missing[0]}")
@@ -245,9 +252,8 @@ class Library:
     def rails(self) -> list[Rail]:
         """Supply pin shapes that run the full width of most cells."""
         counts = Counter()
-        for macro in self.macros.values():
-            if not macro.header.size:
-                continue
+        sized = [macro for macro in self.macros.values() if macro.header.size]
+        for macro in sized:
             width = macro.header.size[0]
             seen = set()
             for pin in macro.pins.values():
@@ -258,7 +264,7 @@ class Library:
                         if layer in PIN_LAYERS and box.left <= 0 and box.right >= width:
                             seen.add(Rail(pin.name, layer, box.center().y, box.height()))
             counts.update(seen)
-        return sorted((rail for rail, count in counts.items() if 2 * count > len(self.macros)), key=lambda rail: rail.y)
+        return sorted((rail for rail, count in counts.items() if 2 * count > len(sized)), key=lambda rail: rail.y)
 
 
 def lef_options() -> db.LoadLayoutOptions:

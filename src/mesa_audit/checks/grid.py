@@ -1,5 +1,7 @@
 """Grid family: site, origin, manufacturing grid, pin tracks and boundary"""
 
+import math
+
 import klayout.db as db
 
 from ..library import Library, LibraryCell
@@ -107,41 +109,57 @@ def manufacturing(cell: LibraryCell) -> list[Finding]:
     return found
 
 
-def track_positions(track: Track, low: int, high: int) -> list[int]:
+def track_positions(pitch: int, offset: int, low: int, high: int) -> list[int]:
     """The tracks from low to high inclusive, in nm."""
-    pitch, offset = round(track.pitch * 1000), round(track.offset * 1000)
     first = -((offset - low) // pitch)
     return [offset + index * pitch for index in range(first, (high - offset) // pitch + 1)]
 
 
-def track_distance(track: Track, low: int, high: int) -> int:
+def track_distance(pitch: int, offset: int, low: int, high: int) -> int:
     """How far the interval low to high lies from its nearest track, 0 where a track crosses it."""
-    if track_positions(track, low, high):
+    if track_positions(pitch, offset, low, high):
         return 0
-    pitch, offset = round(track.pitch * 1000), round(track.offset * 1000)
     below = offset + ((low - offset) // pitch) * pitch
     return min(low - below, below + pitch - high)
 
 
-def span(track: Track, box: db.Box) -> tuple[int, int]:
-    """A box's extent across a track's direction."""
-    return (box.left, box.right) if track.direction == "VERTICAL" else (box.bottom, box.top)
+def nm(value: float) -> int:
+    return round(value * 1000)
 
 
-def pin_track_counts(library: Library, cell: LibraryCell) -> dict[tuple[str, str], int]:
-    """Tracks that cross each signal pin, by pin and layer."""
-    counts = {}
-    for pin, layer, polygons in signal_shapes(library, cell):
-        track = library.tracks[layer]
-        counts[pin, layer] = len({position for polygon in polygons
-                                  for position in track_positions(track, *span(track, cell_box(cell, polygon)))})
-    return counts
+def placements(library: Library, track: Track) -> list[tuple[int, bool]]:
+    """Track offsets from a cell's origin, each plain and mirrored, over every site and row a cell may take.
+
+    The met4 and met5 pitches are not whole fractions of the site width and row height, so their tracks cross
+    a cell in other places in other columns or rows.
+    """
+    pitch, offset = nm(track.pitch), nm(track.offset)
+    step = library.row_site.width if track.direction == "VERTICAL" else library.row_site.height
+    offsets = [(offset - index * step) % pitch for index in range(pitch // math.gcd(step, pitch))]
+    return [(value, mirrored) for value in dict.fromkeys(offsets) for mirrored in (False, True)]
+
+
+def span(track: Track, box: db.Box, extent: int = 0, mirrored: bool = False) -> tuple[int, int]:
+    """A box's extent across a track's direction, mirrored within the cell's extent if asked."""
+    low, high = (box.left, box.right) if track.direction == "VERTICAL" else (box.bottom, box.top)
+    return (extent - high, extent - low) if mirrored else (low, high)
 
 
 def cell_box(cell: LibraryCell, polygon: db.Polygon) -> db.Box:
     """A shape's bounding box from the cell's own origin, its boundary's lower left corner."""
     corner = cell.boundary.p1 if cell.boundary is not None else db.Point()
     return polygon.bbox().moved(-corner.x, -corner.y)
+
+
+def pin_track_counts(library: Library, cell: LibraryCell) -> dict[tuple[str, str], int]:
+    """Tracks that cross each signal pin, by pin and layer, with the cell at the tracks' origin."""
+    counts = {}
+    for pin, layer, polygons in signal_shapes(library, cell):
+        track = library.tracks[layer]
+        pitch, offset = nm(track.pitch), nm(track.offset)
+        counts[pin, layer] = len({position for polygon in polygons
+                                  for position in track_positions(pitch, offset, *span(track, cell_box(cell, polygon)))})
+    return counts
 
 
 def signal_shapes(library: Library, cell: LibraryCell):
@@ -155,13 +173,25 @@ def signal_shapes(library: Library, cell: LibraryCell):
 
 
 def pin_tracks(library: Library, cell: LibraryCell) -> list[Finding]:
+    """Each pin shape is judged in the placement where it lies farthest from a track."""
     found = []
+    boundary = cell.boundary or db.Box()
     for pin, layer, polygons in signal_shapes(library, cell):
         track = library.tracks[layer]
+        pitch = nm(track.pitch)
+        vertical = track.direction == "VERTICAL"
+        extent = boundary.width() if vertical else boundary.height()
         for polygon in polygons:
-            distance = track_distance(track, *span(track, cell_box(cell, polygon)))
-            if distance:
-                found.append(Finding.at(PIN_TRACK, cell.name, polygon.bbox(),
-                                        f"pin {pin} on {layer} lies {um(distance)} um from the nearest {layer} track",
-                                        um(distance), 0.0))
+            box = cell_box(cell, polygon)
+            distance, offset, mirrored = max(
+                ((track_distance(pitch, offset, *span(track, box, extent, mirrored)), offset, mirrored)
+                 for offset, mirrored in placements(library, track)), key=lambda placement: placement[0])
+            if not distance:
+                continue
+            where = "" if offset == nm(track.offset) % pitch and not mirrored else (
+                f" where the tracks start {um(offset)} um from the cell's origin{', mirrored' if mirrored else ''}")
+            orientation = ("MY" if vertical else "MX") if mirrored else "R0"
+            found.append(Finding.at(PIN_TRACK, cell.name, polygon.bbox(),
+                                    f"pin {pin} on {layer} lies {um(distance)} um from the nearest {layer} track{where}",
+                                    um(distance), 0.0, orientation))
     return found

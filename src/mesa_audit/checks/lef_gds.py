@@ -6,7 +6,7 @@ import klayout.db as db
 
 from ..library import Library, LibraryCell
 from ..report import Finding, Rule
-from ..tech import CUTS, PIN_LAYERS, SUPPLY_USES
+from ..tech import CUTS, LAYER, PIN_LAYERS, SUPPLY_USES
 
 SIZE = Rule("LEF.SIZE", "lef", "LEF SIZE equals the cell boundary", "0 um difference", "LEF SIZE")
 PIN_SHAPE = Rule("LEF.PIN_SHAPE", "lef", "Every LEF pin shape lies inside drawn metal of its layer on the net that "
@@ -51,49 +51,64 @@ def size(cell: LibraryCell) -> list[Finding]:
                        f"{um(box.height())}", um(worst), 0.0)]
 
 
-def nets(cell: LibraryCell) -> dict[str, dict[str, db.Region]]:
-    """Drawn routing metal of each labelled net, by layer, joined through the cuts."""
-    drawn = {layer: cell.gds.region(PIN_LAYERS[layer][0]) for layer in PIN_LAYERS}
-    cuts = {name: cell.gds.region(layer) for name, (layer, _, _) in CUTS.items()}
+def nets(cell: LibraryCell, names, devices: bool = False) -> dict[str, dict[str, db.Region]]:
+    """Drawn conductors of each labelled net, by layer, joined through mcon and the vias, and through licon to
+    poly, diffusion and taps when devices is set."""
+    gds = cell.gds
+    drawn = {layer: gds.region(PIN_LAYERS[layer][0]) for layer in PIN_LAYERS}
+    links = [(gds.region(layer), below, above) for layer, below, above in CUTS.values()]
+    if devices:
+        poly = gds.region(LAYER.POLY)
+        drawn |= {"poly": poly, "diff": gds.region(LAYER.DIFF) - poly, "tap": gds.region(LAYER.TAP)}
+        links += [(gds.region(LAYER.LICON1), lower, "li1") for lower in ("poly", "diff", "tap")]
+    links = [link for link in links if not link[0].is_empty()]
+
     labels = defaultdict(lambda: defaultdict(db.Texts))
-    for label in cell.gds.labels:
-        if label.layer in PIN_LAYERS:
+    for label in gds.labels:
+        if label.layer in PIN_LAYERS and label.text in names:
             labels[label.text][label.layer].insert(db.Text(label.text, label.x, label.y))
     found = {}
     for name, texts in labels.items():
-        net = {layer: drawn[layer].interacting(texts[layer]) if layer in texts else db.Region() for layer in PIN_LAYERS}
-        while True:
+        net = {layer: drawn[layer].interacting(texts[layer]) if layer in texts else db.Region() for layer in drawn}
+        grown = True
+        while grown:
             grown = False
-            for cut, (_, below, above) in CUTS.items():
-                if cuts[cut].is_empty():
-                    continue
+            for cut, below, above in links:
                 for near, far in ((below, above), (above, below)):
-                    joined = drawn[far].interacting(cuts[cut].interacting(net[near])) | net[far]
+                    joined = drawn[far].interacting(cut.interacting(net[near])) | net[far]
                     if joined.area() > net[far].area():
                         net[far] = joined
                         grown = True
-            if not grown:
-                break
         found[name] = net
     return found
 
 
-def pin_shapes(cell: LibraryCell) -> list[Finding]:
+def outside(cell: LibraryCell, labelled: dict, names) -> list[tuple[str, str, db.Region, bool]]:
+    """(pin, layer, part outside its net, whether the net has metal there) for each LEF pin shape of names."""
     found = []
-    labelled = nets(cell)
-    for pin in cell.macro.pins.values():
+    for pin in (cell.macro.pins[name] for name in sorted(names)):
         for layer, region in sorted(pin.shapes.items()):
             if layer not in PIN_LAYERS:
                 continue
             metal = labelled.get(pin.name, {}).get(layer, db.Region())
             for polygon in region.each():
-                outside = db.Region(polygon) - metal
-                if outside.is_empty():
-                    continue
-                where = "no drawn metal that carries its label" if metal.is_empty() else "the drawn metal that carries its label"
-                found.append(Finding.at(PIN_SHAPE, cell.name, outside.bbox(),
-                                        f"pin {pin.name}: {um2(outside.area())} um2 of its {layer} shape lies outside "
-                                        f"{where}", um2(outside.area()), 0.0))
+                part = db.Region(polygon) - metal
+                if not part.is_empty():
+                    found.append((pin.name, layer, part, not metal.is_empty()))
+    return found
+
+
+def pin_shapes(cell: LibraryCell) -> list[Finding]:
+    """Nets are first followed through metal alone; a pin with a shape outside is followed through its devices too."""
+    missed = outside(cell, nets(cell, set(cell.macro.pins)), cell.macro.pins)
+    if missed:
+        names = {pin for pin, *_ in missed}
+        missed = outside(cell, nets(cell, names, devices=True), names)
+    found = []
+    for pin, layer, part, reached in missed:
+        empty = "" if reached else f", which has no {layer}"
+        found.append(Finding.at(PIN_SHAPE, cell.name, part.bbox(), f"pin {pin}: {um2(part.area())} um2 of its {layer} "
+                                f"shape lies outside the drawn {layer} of its labelled net{empty}", um2(part.area()), 0.0))
     return found
 
 

@@ -1,0 +1,3 @@
+name = "cases"
+gds = ["cell.gds",
+lef = "cells.lef"
