@@ -6,6 +6,7 @@ from pathlib import Path
 import gdsfactory as gf
 
 from mesa_audit.checks import FAMILIES, RULES
+from mesa_audit.cli import main
 from mesa_audit.library import Library, Profile
 from mesa_audit.tech import LAYER, PIN_LAYERS
 
@@ -157,3 +158,16 @@ def check(library: Library, rule: str) -> list:
 
 def audit(folder: Path, rule: str, *cells: AuditCell) -> list:
     return check(load(folder, *cells), rule)
+
+
+def run(library: Path, out: Path, *options: str) -> int:
+    return main(["check", "--library", str(library), "--out", str(out), *options])
+
+
+def refused(capsys, library: Path, out: Path, *options: str) -> str:
+    """Run the audit, expect exit status 2, and return what it wrote to stderr."""
+    status = run(library, out, *options)
+    error = capsys.readouterr().err
+    print(f"exit {status}: {error.strip()}")
+    assert status == 2
+    return error

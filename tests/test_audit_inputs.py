@@ -5,25 +5,12 @@ from pathlib import Path
 
 import klayout.rdb as rdb
 import pytest
-from audit_cells import CASES, standard_cell, write_library
+from audit_cells import CASES, refused, run, standard_cell, write_library
 
 from mesa_audit.checks import RULES
 from mesa_audit.cli import main
 
 ROOT = Path(__file__).resolve().parents[1]
-
-
-def run(library: Path, out: Path, *options: str) -> int:
-    return main(["check", "--library", str(library), "--out", str(out), *options])
-
-
-def refused(capsys, library: Path, out: Path, *options: str) -> str:
-    """Run the audit, expect exit status 2, and return what it wrote to stderr."""
-    status = run(library, out, *options)
-    error = capsys.readouterr().err
-    print(f"exit {status}: {error.strip()}")
-    assert status == 2
-    return error
 
 
 # library file

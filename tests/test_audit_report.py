@@ -4,9 +4,8 @@ import re
 from collections import Counter
 from pathlib import Path
 
-from audit_cells import TECH_LEF, standard_cell, write_library
+from audit_cells import TECH_LEF, refused, run, standard_cell, write_library
 
-from mesa_audit import cli
 from mesa_audit.checks import FAMILIES, RULES
 from mesa_audit.library import Library, Profile
 
@@ -44,7 +43,7 @@ def test_a_crash_is_no_list_of_findings(tmp_path, monkeypatch, capsys):
 
     monkeypatch.setitem(FAMILIES, "grid", broken)
     library = write_library(tmp_path, standard_cell())
-    status = cli.main(["check", "--library", str(library), "--out", str(tmp_path / "out")])
+    status = run(library, tmp_path / "out")
     error = capsys.readouterr().err
     print(f"exit {status}: {error.strip().splitlines()[-1]}")
     assert status == 3
@@ -55,11 +54,7 @@ def test_cell_in_two_gds_files(tmp_path, capsys):
     folder = tmp_path / "library"
     library = write_library(folder, standard_cell("cell"))
     (folder / "copy.gds").write_bytes((folder / "cell.gds").read_bytes())
-    status = cli.main(["check", "--library", str(library), "--out", str(tmp_path / "out")])
-    error = capsys.readouterr().err
-    print(f"exit {status}: {error.strip()}")
-    assert status == 2
-    assert "cell cell is in both" in error
+    assert "cell cell is in both" in refused(capsys, library, tmp_path / "out")
 
 
 def test_lef_of_comments_only(tmp_path, capsys):
@@ -68,11 +63,7 @@ def test_lef_of_comments_only(tmp_path, capsys):
     folder = tmp_path / "library"
     write_library(folder, standard_cell())
     library = write_library(folder, standard_cell(), lef=[str(folder / "cells.lef"), str(comments)])
-    status = cli.main(["check", "--library", str(library), "--out", str(tmp_path / "out")])
-    error = capsys.readouterr().err
-    print(f"exit {status}: {error.strip()}")
-    assert status == 2
-    assert "defines no SITE and no MACRO" in error
+    assert "defines no SITE and no MACRO" in refused(capsys, library, tmp_path / "out")
 
 
 def test_rails_are_counted_over_macros_with_a_size(tmp_path):
@@ -89,8 +80,5 @@ def test_rails_are_counted_over_macros_with_a_size(tmp_path):
 
 def test_tech_lef_of_a_kit_that_is_not_here(tmp_path, capsys):
     library = write_library(tmp_path, standard_cell(), tech_lef=TECH_LEF.replace("sky130A", "nokit"))
-    status = cli.main(["check", "--library", str(library), "--out", str(tmp_path / "out")])
-    error = capsys.readouterr().err
-    print(f"exit {status}: {error.strip()}")
-    assert status == 2
+    error = refused(capsys, library, tmp_path / "out")
     assert "no file matches" in error and "nokit" in error

@@ -11,6 +11,16 @@ import klayout.rdb as rdb
 DBU = 0.001
 
 
+def um(value: int) -> float:
+    """A length in nm as um."""
+    return round(value * DBU, 4)
+
+
+def um2(area: int) -> float:
+    """An area in nm2 as um2."""
+    return round(area * DBU * DBU, 6)
+
+
 @dataclass(frozen=True)
 class Rule:
     name: str

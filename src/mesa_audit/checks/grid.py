@@ -5,7 +5,7 @@ import math
 import klayout.db as db
 
 from ..library import Library, LibraryCell
-from ..report import Finding, Rule
+from ..report import Finding, Rule, um
 from ..tech import Track, rule
 
 SITE = Rule("GRID.SITE", "grid", "Width a multiple of the site width, height a multiple of the row height",
@@ -18,9 +18,6 @@ BOUNDARY = Rule("GRID.BOUNDARY", "grid", "The boundary is one rectangle on prBou
                 "one rectangle", "prBoundary (235/4), areaid.sc (81/4)")
 RULES = [SITE, ORIGIN, MANUFACTURING, PIN_TRACK, BOUNDARY]
 
-
-def um(value: int) -> float:
-    return round(value / 1000, 4)
 
 
 def check(library: Library) -> list[Finding]:

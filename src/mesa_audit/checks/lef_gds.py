@@ -5,7 +5,7 @@ from collections import defaultdict
 import klayout.db as db
 
 from ..library import Library, LibraryCell
-from ..report import Finding, Rule
+from ..report import Finding, Rule, um, um2
 from ..tech import CUTS, LAYER, PIN_LAYERS, SUPPLY_USES
 
 SIZE = Rule("LEF.SIZE", "lef", "LEF SIZE equals the cell boundary", "0 um difference", "LEF SIZE")
@@ -18,12 +18,6 @@ OBSTRUCTION = Rule("LEF.OBSTRUCTION", "lef", "All drawn routing-layer metal that
 RULES = [SIZE, PIN_SHAPE, PIN_SET, OBSTRUCTION]
 
 
-def um(value: int) -> float:
-    return round(value / 1000, 4)
-
-
-def um2(area: int) -> float:
-    return round(area / 1e6, 6)
 
 
 def check(library: Library) -> list[Finding]:
