@@ -19,7 +19,6 @@ BOUNDARY = Rule("GRID.BOUNDARY", "grid", "The boundary is one rectangle on prBou
 RULES = [SITE, ORIGIN, MANUFACTURING, PIN_TRACK, BOUNDARY]
 
 
-
 def check(library: Library) -> list[Finding]:
     findings = []
     for cell in library.cells.values():

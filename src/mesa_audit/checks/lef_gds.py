@@ -18,8 +18,6 @@ OBSTRUCTION = Rule("LEF.OBSTRUCTION", "lef", "All drawn routing-layer metal that
 RULES = [SIZE, PIN_SHAPE, PIN_SET, OBSTRUCTION]
 
 
-
-
 def check(library: Library) -> list[Finding]:
     findings = []
     for cell in library.cells.values():
