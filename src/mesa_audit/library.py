@@ -11,9 +11,9 @@ from pathlib import Path
 import klayout.db as db
 
 from .lef import InputError, MacroHeader, Site, read_headers
+from .report import DBU
 from .tech import CUTS, LAYER, PIN_LAYERS, WELL_LAYERS, TechLefError, Track, layer_tuple, read_tracks
 
-DBU = 0.001  # um per database unit; every region here is in nm
 LEF_LAYERS = PIN_LAYERS | WELL_LAYERS
 PROFILE_KEYS = {"name", "gds", "lef", "tech_lef", "row_site", "pin_layers", "tap_cells"}
 
@@ -112,7 +112,7 @@ def read_layout(path: Path, options: db.LoadLayoutOptions | None = None) -> db.L
 
 
 class GdsCell:
-    """One cell of a GDS layout, flattened, with its regions in nm."""
+    """One cell of a GDS layout, flattened, with its regions in nm (database units of DBU um)."""
 
     def __init__(self, layout: db.Layout, cell: db.Cell, source: Path):
         self.layout, self.cell, self.source = layout, cell, source

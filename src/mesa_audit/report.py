@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 import klayout.rdb as rdb
 
-DBU = 0.001
+DBU = 0.001  # um per database unit; every region of the audit is in nm
 
 
 def um(value: int) -> float:
