@@ -3,7 +3,7 @@
 PYTHON_311 ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := mesa_clk__delay_1 mesa_clk__tap_1
+CELLS := mesa_clk__delay_1 mesa_clk__div2_1 mesa_clk__tap_1
 CONFIG := signoff/mesa_clk.toml
 AUDIT_LIBRARY ?= sky130_fd_sc_hd
 
@@ -12,7 +12,7 @@ LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LAYOUT_SOURCES := $(wildcard src/mesa_audit/tech/*.py src/mesa_clk/layout/*.py)
 
-.PHONY: all venv gds lef extract audit audit-mesa_clk sweep signoff test clean
+.PHONY: all venv gds lef extract audit audit-mesa_clk sweep sweep-div2 signoff test clean
 
 all: venv gds lef audit
 
@@ -49,6 +49,9 @@ audit-mesa_clk: gds
 
 sweep: venv
 	$(PY) -m mesa_clk.studies.delay_sweep
+
+sweep-div2: venv
+	$(PY) -m mesa_clk.studies.div2_sweep
 
 signoff: gds lef extract
 	signoff run $(CONFIG)

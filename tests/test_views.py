@@ -25,6 +25,18 @@ def test_tap_pins():
     assert [pin.name for pin in pins("mesa_clk__tap_1")] == ["VGND", "VPWR"]
 
 
+def test_div2_pins():
+    found = pins("mesa_clk__div2_1")
+    print("div2_1 pins:", [pin.name for pin in found])
+    assert found[:2] == [Pin("CLK", "input", "clock"), Pin("RESET_B", "input", "signal")]
+    assert found[-1] == Pin("Q", "output", "signal")
+
+
+def test_output_reg_is_one_port(tmp_path):
+    root = make(tmp_path, ".subckt cell CLK Q\n.ends\n", "module cell (Q, CLK);\n output reg Q;\n input wire CLK;\nendmodule\n")
+    assert [pin.name for pin in pins("cell", root)] == ["CLK", "Q"]
+
+
 def test_clock_pins_are_clock_use(tmp_path):
     root = make(tmp_path, ".subckt cell CLK Q\n.ends\n", "module cell (Q, CLK);\n output Q;\n input CLK;\nendmodule\n")
     assert [pin.use for pin in pins("cell", root)] == ["clock", "signal"]

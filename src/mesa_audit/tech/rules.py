@@ -35,6 +35,7 @@ RULES = {rule.name: rule for rule in [
     Rule("licon.9", 0.235, "poly licon spacing to p+ diffusion, with psdm.5a"),
     Rule("licon.4", 0.09, "diffusion licon spacing to npc"),
     Rule("npc.1", 0.27, "npc width"),
+    Rule("npc.2", 0.27, "npc spacing"),
     Rule("licon.6", 0.1, "npc enclosure of poly licon, as drawn by the generators"),
     Rule("li.1", 0.17, "li1 width"),
     Rule("li.3", 0.17, "li1 spacing"),

@@ -30,7 +30,8 @@ def verilog_directions(name: str, root: Path = ROOT) -> dict[str, str]:
     text = re.sub(r"//.*", "", path.read_text())
     directions = {}
     for direction, names in re.findall(r"\b(input|output|inout)\b([^;]*);", text):
-        for port in re.findall(r"\w+", re.sub(r"\[[^]]*\]", "", names)):
+        names = re.sub(r"\b(reg|wire|logic|signed)\b", "", re.sub(r"\[[^]]*\]", "", names))
+        for port in re.findall(r"\w+", names):
             directions[port] = direction
     if not directions:
         raise ValueError(f"{path}: no port declarations")

@@ -1,0 +1,15 @@
+// mesa_clk__div2_1: divide-by-2 with asynchronous active-low reset
+`timescale 1ns / 1ps
+`celldefine
+module mesa_clk__div2_1 (Q, CLK, RESET_B, VPWR, VGND, VPB, VNB);
+  output reg Q;
+  input CLK, RESET_B;
+  inout VPWR, VGND, VPB, VNB;
+
+  always @(posedge CLK or negedge RESET_B)
+    if (!RESET_B)
+      Q <= 1'b0;
+    else
+      Q <= ~Q;
+endmodule
+`endcelldefine
