@@ -117,3 +117,38 @@ The outputs of each latch's two clocked inverters share the diffusion contact be
 
 Figures
 -------
+
+The figures below are from ``signoff run signoff/mesa_clk.toml`` and ``signoff sim signoff/mesa_clk.toml duty`` on the extracted layout, run on 2026-12-20 at commit ``7cf61ba``, and from the schematic sweep of the same day (``make sweep-div2``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - Source
+   * - Area (um²)
+     - 22.52
+     -
+     - lvs
+   * - Wiring capacitance (fF)
+     - 10.48
+     -
+     - pex
+   * - Duty at 100 MHz (%)
+     - 49.03
+     - 48.49
+     - duty bench, extracted
+   * - Energy per output transition (fJ)
+     - 72.48
+     - 57.48
+     - sweep, schematic with the first layout's wiring
+   * - CLK to Q, rising and falling (ps)
+     - 468 and 284
+     - 773 and 488
+     - sweep, schematic
+
+The duty stays below 50 % because Q rises through the slave's two series pfets after clkb has fallen, while it falls through the slave's clocked nfet, which CLK drives directly. The slave input pfets are therefore 0.49 um, the widest that keeps the top gap's poly jog clear of their gate end.
+
+Liberty, its arcs, the energy against ``dfrbp_1`` and the shortest dividing period are not built yet, and stand in ``signoff/pending``.
+

@@ -54,7 +54,7 @@ The sweep runs on the schematic at tt (1.8 V, 25 C) and ss (1.6 V, 100 C). CLK i
      - Output inverter pfet (XMP14)
      - 0.55, 0.64, 0.84, 1.0
 
-Each combination is first drawn by the cell's own layout generator, which takes the size names above, and a combination that the nine columns can't hold is left out without being simulated. In the run below the generator refused a clock inverter pfet or a slave NAND reset nfet wider than 0.42 um and an output pfet wider than 0.64 um, so 24 of the 192 combinations were simulated.
+Each combination is first drawn by the cell's own layout generator, which takes the size names above, and a combination that the nine columns can't hold is left out without being simulated. In the run below the generator refused a clock inverter pfet or a slave NAND reset nfet wider than 0.42 um, and the output pfets of 0.84 and 1.0 um, which would leave the n-well band. So 24 of the 192 combinations were simulated.
 
 All points of one corner run in one ngspice process, which changes the widths with ``alterparam``. The tt and ss processes run side by side, each on one thread.
 
@@ -157,6 +157,8 @@ The cell takes 0.49 um for the slave input pfets XMP8 and XMP9 and 0.64 um for t
      - 48.57
 
 Q rises through the slave's two series pfets once clkb has fallen, and falls through the slave's clocked nfet, which CLK drives directly, so Q rises later than it falls and the duty is below 50 %. The duty at ss is set mainly by the slave input pfets. Every kept point has them at 0.49 um, and with them at 0.42 um no point reaches 48.5 % at ss. The chosen point is 0.07 % inside the margin at ss.
+
+On the layout drawn with these widths, ``signoff sim signoff/mesa_clk.toml duty`` (run on 2026-12-20 at commit ``7cf61ba``) gives a duty of 49.03 % at tt and 48.49 % at ss on the extracted netlist, so the schematic read 0.05 % and 0.08 % high.
 
 Energy is about 15 fJ higher than with the earlier wiring estimates at the same widths (71.80 fJ against 56.32 fJ at tt), mostly because CLK and clkb, which switch every input period, now carry 3.66 fF of wiring instead of 1.0 fF. The widths change it by less than 4 % over the points simulated.
 

@@ -11,7 +11,7 @@ The kit is proven on mesa_clk, a library of double-height clock cells that sit i
 | `make all` | Creates `.venv`, installs the pinned packages, builds the GDS and LEF of every mesa_clk cell under `build/`, and audits sky130_fd_sc_hd into `build/audit/sky130_fd_sc_hd/`. |
 | `make test` | The same set-up and build, then pytest, the audits of sky130_fd_sc_hd and mesa_clk, `signoff extract` and `signoff run signoff/mesa_clk.toml`. `.ci/run` calls it. |
 
-`make sweep` repeats the delay cell's schematic sweep (`doc/studies.rst`).
+`make sweep` and `make sweep-div2` repeat the schematic sweeps of the delay cell and the divide-by-2 cell (`doc/studies.rst`).
 
 `make audit` runs `mesa-audit check` on sky130_fd_sc_hd, or on the library that `AUDIT_LIBRARY` names in `audit/`. Its findings are reported and do not stop the build; only an input that the audit can't read (exit 2) does. `make audit-mesa_clk` audits the project's own library and fails on any error finding. `doc/checks.rst` lists the rules, and `doc/audit_sky130_fd_sc_hd.rst` reports what the audit finds in the kit's library.
 
@@ -28,9 +28,10 @@ gdsfactory is pinned to 9.45.0, the newest release served for Python 3.11 (9.51.
 | Cell | Function | State |
 | --- | --- | --- |
 | `mesa_clk__delay_1` | Non-inverting delay, 0.45 to 0.60 ns at the typical corner | drawn, drc, lvs, lef and abutment clean; delay rows met |
+| `mesa_clk__div2_1` | Divide-by-2, Q toggles on the rising edge of CLK, RESET_B low clears Q | drawn on nine columns, drc, lvs, lef and abutment clean; duty row met at tt and ss (`doc/div2.rst`) |
 | `mesa_clk__tap_1` | Double-height well tap, n-tap to VPWR, p-taps to VGND in both outer bands | drawn and clean |
 
-The other cells of the specification (the glitch-free muxes, the dividers and the second delay drive), the characteriser and Liberty, the audit kit's wells, abutment and pin access families, the studies and the routed block are not built yet. Each has a row in `signoff/pending`. The audit's grid and LEF-against-GDS families are built, and mesa_clk audits with no error finding.
+The other cells of the specification (the glitch-free muxes, the second divide-by-2 drive, the divide-by-3 and the second delay drive), the characteriser and Liberty, the audit kit's wells, abutment and pin access families, the studies and the routed block are not built yet. Each has a row in `signoff/pending`. The audit's grid and LEF-against-GDS families are built, and mesa_clk audits with no error finding.
 
 ## Layout of the repository
 
@@ -41,9 +42,9 @@ The other cells of the specification (the glitch-free muxes, the dividers and th
 | `audit/` | One TOML file per audited library |
 | `src/mesa_clk/layout/` | Double-height row template, MOS stacks and contacts, one generator per cell |
 | `src/mesa_clk/views/` | Pins from the schematic and Verilog model, LEF by Magic (`scripts/lef.tcl`) |
-| `src/mesa_clk/studies/` | The delay cell's schematic sweep |
+| `src/mesa_clk/studies/` | The schematic sweeps of the delay and divide-by-2 cells |
 | `cells/` | Schematics, Verilog models, committed LEF and the site `mesa_clk_site` |
-| `benches/` | SPICE benches that `signoff` runs for the specification's rows, and the audit's timing script |
+| `benches/` | SPICE benches that `signoff` runs for the specification's rows, the duty bench's crossing script, and the audit's timing script |
 | `tests/` | pytest, with planted faults and other written inputs in `tests/cases/` |
 | `signoff/` | `mesa_clk.toml`, the locked `mesa_clk.limits.toml` and `pending` |
 | `doc/` | Studies, audit rules and the hd audit, design review table, CI timing |
