@@ -50,10 +50,8 @@ CLK_JOG = (2.64, 2.79)
 D_ROW = (2.43, 2.60)
 LANE_MCON = (1.185, 1.355)
 CUT_END = 2.43  # a cut column ends here below the middle, and at its mirror above
-TOP_LANE_MCON = (mirror(ROW3[1]), mirror(ROW3[0]))
 CLKB_MET1 = 0.51
-M2_MET1 = 2.09
-S2_MET1 = mirror(2.09)
+M2_MET1 = 2.09  # over the p diffusion; m2 in the bottom half, s2 in the top
 
 
 def columns():
@@ -78,6 +76,9 @@ class Drawing:
 
     def x(self, slot):
         return self.edges[slot]
+
+    def right(self, slot):
+        return snap(self.edges[slot] + LICON)
 
     def centre(self, slot):
         width = LICON if slot.startswith("c") else 0.15
@@ -235,8 +236,7 @@ def div2(name: str = "mesa_clk__div2_1", size: dict | None = None):
             if p_row:
                 d.licon(c(slot), *p_row, top)
 
-    x0 = lambda slot: d.x(slot)  # noqa: E731
-    x1 = lambda slot: snap(d.x(slot) + LICON)  # noqa: E731
+    x0, x1 = d.x, d.right
 
     # supplies: n sources down to the VGND rails, p sources through the middle to the VPWR rail
     for slot in ("c1", "c3"):
@@ -303,12 +303,12 @@ def div2(name: str = "mesa_clk__div2_1", size: dict | None = None):
     d.li(c("c1") - HALF, bridge_licon[0] - 0.08, c("c1") + HALF, bridge_licon[1] + 0.08, top=True)
     d.landing(c("c1"), sum(bridge_licon) / 2, top=True)
     d.li(x0("c35"), P_LICON[0] - 0.08, x1("c35"), P_LICON[1] + 0.08, top=True)
-    d.landing(c("c35"), 2.09, top=True)
+    d.landing(c("c35"), M2_MET1, top=True)
     d.li(x0("c4"), N_LICON_HIGH[0] - 0.08, x1("c4"), N_LICON_HIGH[1] + 0.08, top=True)
     d.landing(c("c4"), N_MCON_HIGH, top=True)
-    d.met1(c("c1") - 0.07, 2.02, c("c4") + 0.07, 2.16, top=True)
-    d.met1(c("c1") - 0.07, sum(bridge_licon) / 2, c("c1") + 0.07, 2.09, top=True)
-    d.met1(c("c4") - 0.07, N_MCON_HIGH, c("c4") + 0.07, 2.09, top=True)
+    d.met1(c("c1") - 0.07, M2_MET1 - 0.07, c("c4") + 0.07, M2_MET1 + 0.07, top=True)
+    d.met1(c("c1") - 0.07, sum(bridge_licon) / 2, c("c1") + 0.07, M2_MET1, top=True)
+    d.met1(c("c4") - 0.07, N_MCON_HIGH, c("c4") + 0.07, M2_MET1, top=True)
 
     # top: Q, the output inverter's drain
     q_pin = (x0("c0"), mirror(P_LICON[1] + 0.08), x1("c0"), mirror(N_LICON[0] - 0.08))
