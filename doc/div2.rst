@@ -70,7 +70,7 @@ The cell is a static master-slave flip-flop of clocked inverters with one clock 
 
 RESET_B low forces m2 and s2 high. Q is then low, and s1 reads 0 through whichever slave inverter is open. The master NAND matters for a release while CLK is high: the master keeper holds the forced m2 until the next falling edge, so the slave passes no new value and Q stays low until the first rising edge after release.
 
-The schematic in ``cells/spice/mesa_clk__div2_1.spice`` is written by hand with the kit's device names. The clocked transistor of each clocked inverter sits next to its output, and each NAND has its RESET_B nfet next to its output. The sizes come from the schematic sweep in ``doc/studies.rst``.
+The schematic in ``cells/spice/mesa_clk__div2_1.spice`` is written directly in SPICE with the kit's device names and is never taken from the layout. The clocked transistor of each clocked inverter sits next to its output, and each NAND has its RESET_B nfet next to its output. The sizes come from the schematic sweep in ``doc/studies.rst``.
 
 Layout
 ------

@@ -26,3 +26,16 @@ def region(layout: db.Layout, layer: tuple[int, int]) -> db.Region:
     if index is None:
         return db.Region()
     return db.Region(layout.top_cell().begin_shapes_rec(index)).merged()
+
+
+def labels(layout: db.Layout, layer: tuple[int, int]) -> dict:
+    """{text: klayout Text} of the labels on one layer of the top cell and its children."""
+    found = {}
+    index = layout.find_layer(*layer)
+    shapes = layout.top_cell().begin_shapes_rec(index)
+    while not shapes.at_end():
+        if shapes.shape().is_text():
+            found[shapes.shape().text.string] = shapes.shape().text
+        shapes.next()
+    return found
+

@@ -2,24 +2,13 @@
 
 import klayout.db as db
 import pytest
-from conftest import region
+from conftest import labels, region
 
 from mesa_audit.tech import LAYER, layer_tuple
 from mesa_clk.layout.div2 import SIZES, WIDE_TI3, div2
 
 NAME = "mesa_clk__div2_1"
 TRACKS = [0.17 + 0.34 * k for k in range(16)]  # met1 tracks of the kit's technology LEF
-
-
-def labels(layout):
-    found = {}
-    index = layout.find_layer(*layer_tuple(LAYER.LI1_LABEL))
-    shapes = layout.top_cell().begin_shapes_rec(index)
-    while not shapes.at_end():
-        if shapes.shape().is_text():
-            found[shapes.shape().text.string] = shapes.shape().text
-        shapes.next()
-    return found
 
 
 def fits(name, **change):
@@ -40,7 +29,7 @@ def test_nine_columns(built):
 
 def test_pins_on_li1(built):
     layout = built[NAME]
-    found = labels(layout)
+    found = labels(layout, layer_tuple(LAYER.LI1_LABEL))
     assert set(found) == {"CLK", "RESET_B", "Q"}
     li1 = region(layout, layer_tuple(LAYER.LI1))
     for name, text in found.items():
@@ -56,7 +45,7 @@ def test_clk_has_two_access_points(built):
     # landing at least 0.14 um from all other met1.
     layout = built[NAME]
     pin = region(layout, layer_tuple(LAYER.LI1_PIN))
-    clk = labels(layout)["CLK"]
+    clk = labels(layout, layer_tuple(LAYER.LI1_LABEL))["CLK"]
     shape = [polygon.bbox() for polygon in pin.each() if polygon.bbox().contains(db.Point(clk.x, clk.y))][0]
     metal = region(layout, layer_tuple(LAYER.MET1))
     centre = shape.center().x

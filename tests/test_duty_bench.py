@@ -52,7 +52,7 @@ def test_crossings_between_samples_are_interpolated(tmp_path):
         points += [(base + 4e-9, 0.0), (base + 5e-9, 0.45), (base + 6e-9, VDD), (base + 13e-9, VDD), (base + 14e-9, 0.0)]
     duty = duty_pct(write(tmp_path / "q.txt", points), VDD)
     expected = 100 * (13.5e-9 - (5e-9 + 1e-9 / 3)) / 20e-9
-    print(f"coarse samples: {duty:.6f} %, by hand {expected:.6f} %")
+    print(f"coarse samples: {duty:.6f} %, expected {expected:.6f} %")
     assert duty == pytest.approx(expected, abs=1e-9)
 
 

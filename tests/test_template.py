@@ -2,7 +2,7 @@
 
 import klayout.db as db
 import pytest
-from conftest import region
+from conftest import labels, region
 
 from mesa_audit.tech import LAYER, layer_tuple
 from mesa_clk.layout.build import GENERATORS
@@ -62,14 +62,8 @@ def test_empty_rectangle_is_refused():
 
 def test_pins_are_labelled_on_li1(built):
     layout = built["mesa_clk__delay_1"]
-    labels = {}
-    index = layout.find_layer(*layer_tuple(LAYER.LI1_LABEL))
-    shapes = layout.top_cell().begin_shapes_rec(index)
-    while not shapes.at_end():
-        if shapes.shape().is_text():
-            labels[shapes.shape().text.string] = shapes.shape().text
-        shapes.next()
-    assert set(labels) == {"A", "X"}
+    found = labels(layout, layer_tuple(LAYER.LI1_LABEL))
+    assert set(found) == {"A", "X"}
     li1 = region(layout, layer_tuple(LAYER.LI1))
-    for name, text in labels.items():
+    for name, text in found.items():
         assert li1.interacting(db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))).count() == 1, name

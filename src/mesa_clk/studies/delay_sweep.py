@@ -10,7 +10,7 @@ from pathlib import Path
 from mesa_clk.layout.delay import delay
 from mesa_clk.views.cells import ROOT
 
-from .spice import MARK, SpiceError, corner, marked, models_path, run
+from .spice import MARK, SpiceError, corner, marked, models_path, run, wiring, with_diffusion
 
 CELL = "mesa_clk__delay_1"
 LOAD_FF = 5.0
@@ -67,11 +67,9 @@ def parametrised(schematic: str, name: str = CELL) -> str:
                 line = re.sub(r"\bw=\S+", "w={wn_top}", line)
             if not re.search(r"\bl=0\.15\b", line):
                 line = re.sub(r"\bl=\S+", "l={long}", line)
-            width = re.search(r"\bw=(\S+)", line)[1].strip("{}")
-            line += (f" ad={{{width}*{DRAIN_LENGTH}}} pd={{2*({width}+{DRAIN_LENGTH})}}"
-                     f" as={{{width}*{SOURCE_LENGTH}}} ps={{{width}+{2 * SOURCE_LENGTH}}}")
+            line = with_diffusion(line, DRAIN_LENGTH, SOURCE_LENGTH)
         elif re.match(r"^\.ends", line, re.I):
-            lines += [f"cwire_{net} {net} VGND {value}f" for net, value in WIRING_FF.items()]
+            lines += wiring(WIRING_FF)
         lines.append(line)
     return "\n".join(lines)
 

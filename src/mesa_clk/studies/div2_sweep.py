@@ -11,7 +11,7 @@ from pathlib import Path
 from mesa_clk.layout.div2 import div2
 from mesa_clk.views.cells import ROOT
 
-from .spice import MARK, SpiceError, corner, marked, models_path, run
+from .spice import MARK, SpiceError, corner, marked, models_path, run, wiring, with_diffusion
 
 CELL = "mesa_clk__div2_1"
 BUFFERED = f"{CELL}_buffered"
@@ -115,11 +115,9 @@ def parametrised(schematic: str, name: str = CELL) -> str:
         if device(line):
             if device(line) in SWEPT:
                 line = re.sub(r"\bw=\S+", f"w={{{SWEPT[device(line)]}}}", line)
-            width = re.search(r"\bw=(\S+)", line)[1].strip("{}")
-            line += (f" ad={{{width}*{DRAIN_LENGTH}}} pd={{2*({width}+{DRAIN_LENGTH})}}"
-                     f" as={{{width}*{SOURCE_LENGTH}}} ps={{{width}+{2 * SOURCE_LENGTH}}}")
+            line = with_diffusion(line, DRAIN_LENGTH, SOURCE_LENGTH)
         elif re.match(r"^\.ends", line, re.I):
-            lines += [f"cwire_{net} {net} VGND {value}f" for net, value in WIRING_FF.items()]
+            lines += wiring(WIRING_FF)
         lines.append(line)
     return "\n".join(lines)
 

@@ -73,3 +73,16 @@ def marked(output: str) -> list[dict[str, float]]:
                     raise SpiceError(f"unreadable value {key}={value} in {line!r}") from None
             records.append(record)
     return records
+
+
+def with_diffusion(line: str, drain: float, source: float) -> str:
+    """A device line with the drain and source areas and perimeters of its width, for diffusions of these lengths."""
+    width = re.search(r"\bw=(\S+)", line)[1].strip("{}")
+    return line + (f" ad={{{width}*{drain}}} pd={{2*({width}+{drain})}}"
+                   f" as={{{width}*{source}}} ps={{{width}+{2 * source}}}")
+
+
+def wiring(capacitance_ff: dict[str, float]) -> list[str]:
+    """Lumped wiring capacitors to VGND, one per net."""
+    return [f"cwire_{net} {net} VGND {value}f" for net, value in capacitance_ff.items()]
+
