@@ -54,7 +54,7 @@ The sweep runs on the schematic at tt (1.8 V, 25 C) and ss (1.6 V, 100 C). CLK i
      - Output inverter pfet (XMP14)
      - 0.55, 0.64, 0.84, 1.0
 
-Each combination is first drawn by the cell's own layout generator, which takes the size names above, and a combination that the nine columns can't hold is left out without being simulated. In the run below the generator refused a clock inverter pfet or a slave NAND reset nfet wider than 0.42 um, and the output pfets of 0.84 and 1.0 um, which would leave the n-well band. So 24 of the 192 combinations were simulated.
+Each combination is first drawn by the cell's own layout generator, which takes the size names above, and a combination that the nine columns can't hold is left out without being simulated. The generator checks only the spacings that these widths move, so a combination it draws is not thereby DRC clean. ``signoff run`` has checked DRC and LVS of the chosen widths, and once of a wider set (clock inverter nfet 0.64 um, slave input pfets 0.49 um, output nfet 0.52 um and output pfet 0.79 um). In the run below the generator refused a clock inverter pfet or a slave NAND reset nfet wider than 0.42 um, and the output pfets of 0.84 and 1.0 um, which would leave the n-well band. So 24 of the 192 combinations were simulated.
 
 All points of one corner run in one ngspice process, which changes the widths with ``alterparam``. The tt and ss processes run side by side, each on one thread.
 
