@@ -5,7 +5,8 @@ import pytest
 from conftest import labels, region
 
 from mesa_audit.tech import LAYER, layer_tuple
-from mesa_clk.layout.div2 import SIZES, WIDE_TI3, div2
+from mesa_clk.layout.div2 import SIZES, div2
+from mesa_clk.layout.flop import WIDE_TI3
 
 NAME = "mesa_clk__div2_1"
 TRACKS = [0.17 + 0.34 * k for k in range(16)]  # met1 tracks of the kit's technology LEF
