@@ -219,6 +219,9 @@ def flop(d: Drawing, size: dict, top_gate: str | None = "output", data: str = "t
     in_licon = (in_licon[0], snap(in_licon[0] + LICON))
     if top_gate == "inverter" and in_licon[1] > top_p_inner - rule("licon.9"):
         raise ValueError(f"{name}: no room for the top inverter's input contact between its diffusions")
+    # Without the bridge, s2 reaches the slave keeper through a pad on row 3, which a wider top pfet would crowd.
+    if top_gate != "output" and size["wp_out"] > 0.42:
+        raise ValueError(f"{name}: a top inverter pfet wider than 0.42 um comes too near the slave keeper's s2 contact")
 
     # diffusions: one N and one P strip in each half, wider where the sizes ask for it
     top_left = DIFF_LEFT if top_gate else snap(x0("c1") - DIFF_ENCLOSURE)
@@ -276,6 +279,7 @@ def flop(d: Drawing, size: dict, top_gate: str | None = "output", data: str = "t
         s2_pad = c("c1")
     else:
         s2_pad = snap(c("g2") + 0.06)
+        bridge_licon = ROW3
         d.poly_pad(s2_pad, *bridge_licon, top=True)       # s2 to the slave keeper
     if top_gate == "inverter":
         d.poly_pad(c("g1"), *in_licon, top=True)          # top inverter's input
