@@ -143,18 +143,15 @@ XMH3P1 h3 hs VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMH3P2 hsb g h3 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMH3N2 hsb gb h4 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMH3N1 h4 hs VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMH4P hsd hs VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMH4N hsd hs VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-
 * latch enable: open while RESET_B is low or the handover to the held side has finished,
-* g = !(RESET_B & (hsd | en1b) & (hs | en0b)). hsd is hs once more inverted, so that g closes only after hs
-* has switched, whichever way the latch turns.
+* g = !(RESET_B & (hsb | en1b) & (hs | en0b)). g closes two stages after hsb moves and hs one, so hs has
+* settled before the keeper takes over.
 XMGP1 g RESET_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMGP2 p_g1 hsd VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMGP3 g en1b p_g1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMGP2 p_g1 en1b VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMGP3 g hsb p_g1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMGP4 p_g2 hs VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XMGP5 g en0b p_g2 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMGN1 g hsd n_g1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMGN1 g hsb n_g1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMGN2 g en1b n_g1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMGN3 n_g1 RESET_B n_g2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMGN4 n_g2 hs VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
