@@ -56,7 +56,7 @@ DATA_MCON = 1.56
 TOP_BAR = (1.585, 1.755)  # in the top half, where s2's n drain turns to its p drain in li1
 
 # With a channel, met1 is left free at these heights over the whole flip-flop.
-CHANNEL = (1.875, 2.195, mirror(CLKB_MET1))
+CHANNEL = (1.89, 2.195, mirror(CLKB_MET1))
 
 
 def columns():
