@@ -3,7 +3,7 @@
 PYTHON_311 ?= python3.11
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := mesa_clk__delay_1 mesa_clk__div2_1 mesa_clk__tap_1
+CELLS := mesa_clk__delay_1 mesa_clk__div2_1 mesa_clk__mux2_1 mesa_clk__tap_1
 CONFIG := signoff/mesa_clk.toml
 AUDIT_LIBRARY ?= sky130_fd_sc_hd
 

@@ -69,3 +69,16 @@ def test_model_without_ports(tmp_path):
 def test_lef_needs_its_gds(tmp_path):
     with pytest.raises(FileNotFoundError, match="run make gds first"):
         write_lef("mesa_clk__delay_1", tmp_path / "absent.gds", tmp_path / "out.lef", tmp_path / "work")
+
+
+def test_edge_clocked_input_is_clock_use(tmp_path):
+    model = "module cell (Q, A, R);\n output reg Q;\n input A, R;\n always @(negedge A or negedge R)\n  if (!R) Q <= 0; else Q <= ~Q;\nendmodule\n"
+    root = make(tmp_path, ".subckt cell A R Q\n.ends\n", model)
+    found = {pin.name: pin.use for pin in pins("cell", root)}
+    print("uses:", found)
+    assert found == {"A": "clock", "R": "signal", "Q": "signal"}
+
+
+def test_combinational_model_has_no_clock(tmp_path):
+    root = make(tmp_path, ".subckt cell A X\n.ends\n", "module cell (X, A);\n output X;\n input A;\n assign X = A;\nendmodule\n")
+    assert [pin.use for pin in pins("cell", root)] == ["signal", "signal"]

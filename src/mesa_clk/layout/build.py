@@ -6,9 +6,10 @@ from pathlib import Path
 
 from .delay import delay
 from .div2 import div2
+from .mux2 import mux2
 from .tap import tap
 
-GENERATORS = {"mesa_clk__delay_1": delay, "mesa_clk__div2_1": div2, "mesa_clk__tap_1": tap}
+GENERATORS = {"mesa_clk__delay_1": delay, "mesa_clk__div2_1": div2, "mesa_clk__mux2_1": mux2, "mesa_clk__tap_1": tap}
 
 
 def main(argv=None) -> int:

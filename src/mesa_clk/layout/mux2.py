@@ -12,9 +12,9 @@ SIZES = {"mesa_clk__mux2_1": {"wn_clk": 0.42, "wp_clk": 0.42, "wp_ti3": 0.42, "w
 
 # Each side, from the cell's edge inwards: stage 1 mirrored with its reset end at the edge, a routing gap, and
 # stage 2 with its reset end towards the select logic.
-FLOP_SPAN = 4.365      # a flip-flop with its reset pad past c4, and li.3 beyond it
+FLOP_SPAN = 4.435      # a flip-flop with its reset pad past c4, its npc half of npc.2 inside the edge
 GAP = 0.5              # between the two stages of a side
-LOGIC = 8.55           # least width of the select logic between the sides
+LOGIC = 8.4            # least width of the select logic between the sides
 REQUEST, RESET, CLOCK_TOP = CHANNEL
 CLOCK_ROW = 1.19       # the side's inverted clock to both clock inverters
 REQUEST_LOW = 1.87     # the request row inside the select logic

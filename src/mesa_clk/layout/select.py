@@ -172,7 +172,7 @@ def top_row(d: Drawing, bottom: Row):
     top.gate("a1b", 0.08)
     top.contact("k4", 0.08)
     top.end(n_width=0.52, p_width=0.79)
-    at["r_en0b"] = snap(at["k4"] + 0.38)
+    at["r_en0b"] = snap(at["k4"] + 0.34)
 
     # d1b = !(en0b & hs), n output on the right
     top.start(snap(at["r_en0b"] + 0.34 - 0.06 - HALF))
@@ -289,7 +289,7 @@ def latch(row: Row, left: float):
     row.start(left)
     row.contact("h_c2")
     row.gate("h_hs", 0.055)
-    row.gate("h_keep", 0.33)        # n gb, p g
+    row.gate("h_keep", 0.27)        # n gb, p g
     row.contact("h_c1", 0.18)
     row.gate("h_in", 0.18)          # n g, p gb
     row.gate("h_s", 0.27)
@@ -360,7 +360,7 @@ def select_logic(d: Drawing, width: float):
     top.landing(feed, P_LEVEL)
 
     # d0b and d1b: from the n outputs along the top's n row, down to the bottom's request row at the edges
-    at["r_d1b"] = snap(latch_right + 0.17 + HALF)
+    at["r_d1b"] = snap(latch_right - 0.06 + 0.17 + HALF)
     for output, riser in (("d0_k0", "r_d0b"), ("d1_k2", "r_d1b")):
         x = at.get(riser, up.get(riser))
         top.li(min(x, up[output]) - HALF, N_LICON[0] - 0.08, max(x, up[output]) + HALF, N_LICON[1] + 0.08)

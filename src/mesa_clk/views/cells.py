@@ -38,14 +38,24 @@ def verilog_directions(name: str, root: Path = ROOT) -> dict[str, str]:
     return directions
 
 
+def verilog_clocks(name: str, root: Path = ROOT) -> set[str]:
+    """Inputs that clock the model: named in an edge of an always block, and never tested as a level there."""
+    path = root / "cells" / "verilog" / f"{name}.v"
+    text = re.sub(r"//.*", "", path.read_text())
+    edges = set(re.findall(r"\b(?:posedge|negedge)\s+(\w+)", text))
+    levels = set(re.findall(r"\bif\s*\(\s*[!~]?\s*(\w+)\s*\)", text))
+    return edges - levels
+
+
 def pins(name: str, root: Path = ROOT) -> list[Pin]:
     """Pins in the schematic's order, with the model's directions."""
     directions = verilog_directions(name, root)
+    clocks = verilog_clocks(name, root)
     found = []
     for port in schematic_ports(name, root):
         if port not in directions:
             raise ValueError(f"{name}: port {port} of the schematic is not in the Verilog model")
-        use = SUPPLY_USES.get(port, "").lower() or ("clock" if "CLK" in port else "signal")
+        use = SUPPLY_USES.get(port, "").lower() or ("clock" if "CLK" in port or port in clocks else "signal")
         found.append(Pin(port, directions[port], use))
     if missing := set(directions) - {pin.name for pin in found}:
         raise ValueError(f"{name}: the Verilog model has ports the schematic lacks: {', '.join(sorted(missing))}")
