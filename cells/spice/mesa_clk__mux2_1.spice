@@ -4,11 +4,15 @@
 * synchronisers carry the inverse of each side's request: en0b = s2 of stage 02, en1b = s2 of stage 12.
 
 .subckt mesa_clk__mux2_1 A0 A1 RESET_B S VGND VNB VPB VPWR X
-* side inverters
-XMA0N a0b A0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMA0P a0b A0 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XMA1N a1b A1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMA1P a1b A1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+* side inverters, two in parallel on each side, in the top halves of both stages
+XMA0N1 a0b A0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMA0P1 a0b A0 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMA0N2 a0b A0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMA0P2 a0b A0 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMA1N1 a1b A1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMA1P1 a1b A1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMA1N2 a1b A1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMA1P2 a1b A1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 
 * stage 01: D = d0b, s2 = q01
 XM01N1 c01 a0b VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

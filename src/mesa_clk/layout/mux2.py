@@ -2,6 +2,8 @@
 
 import math
 
+from mesa_audit.tech import LAYER
+
 from .flop import CHANNEL, DATA_MCON, HALF, M2_MET1, Drawing, columns, flop
 from .select import select_logic
 from .template import SITE_WIDTH, frame, mirror, snap
@@ -19,6 +21,7 @@ REQUEST, RESET, CLOCK_TOP = CHANNEL
 CLOCK_ROW = 1.19       # the side's inverted clock to both clock inverters
 REQUEST_LOW = 1.87     # the request row inside the select logic
 INNER = 2 * FLOP_SPAN + GAP
+BRIDGE = (4.40, 4.55)  # the side's clock in poly from one top inverter's gate contact to the other
 
 
 class Side:
@@ -43,7 +46,7 @@ def side(cell, mirrored: bool, npc: list, size: dict, clock: str):
     second = frame_.drawing(snap(FLOP_SPAN + GAP), False, edges, FLOP_SPAN)
     d = frame_.drawing()
     stage1 = flop(first, size, top_gate="inverter", data="pin", channel=True)
-    stage2 = flop(second, size, top_gate=None, data="pin", channel=True)
+    stage2 = flop(second, size, top_gate="inverter", data="pin", channel=True)
 
     # side coordinates of each stage's own x
     def at1(x):
@@ -52,9 +55,12 @@ def side(cell, mirrored: bool, npc: list, size: dict, clock: str):
     def at2(x):
         return snap(FLOP_SPAN + GAP + x)
 
-    # the side's clock pin on the side inverter's gate
+    # the side's clock pin on stage 1's top inverter; stage 2's top inverter drives the inverted clock beside it,
+    # its gate joined in poly over both c0 columns between the diffusions
     strip = stage1.top_input
     d.pin(clock, "li1", at1(strip[2]), strip[1], at1(strip[0]), strip[3])
+    gate1, gate2 = at1(edges["g1"] + 0.075), at2(edges["g1"] + 0.075)
+    d.rect(LAYER.POLY, gate1 - 0.075, BRIDGE[0], gate2 + 0.075, BRIDGE[1])
 
     # routing columns in the gap: the inverted clock, and stage 1's s2 down to stage 2's D
     drain = (at1(stage1.top_drain[2]), at1(stage1.top_drain[0]))
@@ -73,6 +79,7 @@ def side(cell, mirrored: bool, npc: list, size: dict, clock: str):
     wire(d, clock1, clock2, CLOCK_ROW)
     top_x = snap(sum(drain) / 2)
     d.landing(top_x, CLOCK_TOP)
+    d.landing(at2((stage2.top_drain[0] + stage2.top_drain[2]) / 2), CLOCK_TOP)
     wire(d, top_x, INNER, CLOCK_TOP)
 
     # stage 1's s2 over the gap and down to stage 2's D
