@@ -103,31 +103,55 @@ A handover needs falling edges of the old clock to clear its enable. If the sele
 Verification
 ------------
 
-The Verilog model and the schematic were run through the same stimulus: a reset, a handover each way, the held-select case, and a clock that stops low and one that stops high, each followed by a recovery through RESET_B. The stopped clocks were run on the schematic at tt only. The clocks had periods of 10 and 7 ns, with 50 ps edges and 5 fF on X for the schematic. In every run the schematic gave the same sequence of X edges as the model, each later by the delay below.
+The Verilog model and the schematic are run through the same stimulus by ``tests/test_mux_model.py`` and ``tests/test_mux_function.py``: a reset, a handover each way, the held-select case, and a clock that stops low and one that stops high, each followed by a recovery through RESET_B. The stopped clocks run on the schematic at tt only. The clocks have periods of 10 and 7 ns, with 50 ps edges and 5 fF on X for the schematic. In every run the schematic gives the same sequence of X edges as the model, each a little later.
+
+.. list-table:: Shortest pulse of X on the schematic, from ``pytest -s tests/test_mux_function.py`` on 2026-12-20
+   :header-rows: 1
+
+   * - Run
+     - tt (ns)
+     - ss (ns)
+   * - Handover each way
+     - 3.457
+     - 3.453
+   * - Held-select case
+     - 3.494
+     - 3.492
+
+The shorter input half period in these runs is 3.5 ns.
+
+The ``glitch`` bench (``benches/glitch.sp``, written by ``benches/glitch_program.py``) runs the extracted layout in two instances. In the first, A0 has a 7.3 ns period and A1 10 ns, and S is switched once at each of 16 fixed phases of A0 and reversed at each stage of a handover. The second runs the held-select case above. ``benches/glitch_pulses.py`` prints the shortest high or low pulse of X over the shorter input half period. From ``signoff sim signoff/mesa_clk.toml glitch`` on 2026-12-20:
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - tt
-     - ss
-     - Source
-   * - Shortest pulse of X, handover each way (ns)
-     - 3.450
-     - 3.429
-     - schematic
-   * - Shortest pulse of X, held-select case (ns)
-     - 3.489
-     - 3.484
-     - schematic
-   * - A0 or A1 to X at 50 % (ns)
-     - 0.20 to 0.26
-     - 0.29 to 0.39
-     - schematic
+   * - Corner
+     - Ratio
+     - Where
+   * - tt
+     - 0.98711
+     - Held-select case: a low pulse of 3.455 ns of A0 after the handover, over a half period of 3.5 ns
+   * - ss
+     - 0.96944
+     - Held-select case: a low pulse of 3.393 ns of A0 after the handover, over a half period of 3.5 ns
 
-The shorter input half period in these runs is 3.5 ns. The Liberty file, its arcs and the mux's glitch and energy rows of the specification are not built yet, and stand in ``signoff/pending``.
+The specification asks for at least 0.9. In the held-select instance on the extracted layout, X gives no pulse shorter than those above: 10 pulses in all, at both corners, with no 0.3 ns pulse.
+
+The ``stopped_clock`` bench (``benches/stopped_clock.sp``) runs on the extracted layout at tt from ``tests/test_mux_stopped_clock.py``. A1 stays still while A0 runs, S goes from 0 to 1 and back, and RESET_B is pulsed. The test fails unless X follows A0 within two falling edges of A0 after the release. A second instance starts with the held select set by ``.ic`` to side 1, the side opposite S.
+
+Liberty, its arcs and the mux's energy row are not built yet, and stand in ``signoff/pending``.
 
 Layout
 ------
 
-The layout will be described here, with its figures, once it is drawn.
+The cell is 59 columns wide, 27.14 by 5.44 um or 147.64 um². That is 1.229 of the kit's reference circuit of four ``dfrtn_1``, a ``nor2_1``, an ``and2b_1`` and an ``a22o_1`` (120.12 um²). The goal ``mux2_1_area_ratio`` asks for at most 0.6, so it stays open in ``signoff/pending``. The four flip-flops alone take 4 × 4.435 um of width, or 96.5 um². That is about as much as the four ``dfrtn_1`` of the reference, so the goal's 28 columns can't hold this circuit. The schematic has 150 transistors.
+
+``src/mesa_clk/layout/mux2.py`` draws the cell, and ``src/mesa_clk/layout/select.py`` the select logic. Each flip-flop is the divider's, drawn by ``flop()`` in ``src/mesa_clk/layout/flop.py``, the function that also draws ``mesa_clk__div2_1``. From left to right:
+
+- Side 0: stage 1 mirrored, with its reset end at the cell's edge, a 0.5 um routing gap, and stage 2.
+- The select logic, 8.4 um wide. Its bottom half holds the enable gate, the latch that keeps hs, and its inverters. Its top half holds the two input NANDs, which request each side, and the output OAI22.
+- Side 1, the mirror of side 0.
+
+Where the divider has its output inverter, each stage holds one of its side's two clock inverters, which drive the inverted clock in parallel. A0 and A1 are li1 pins on stage 1's inverter gates, and the two gates of each side are joined in poly. Over each side's flip-flops, a met1 channel carries the request at 1.89 um, RESET_B at 2.195 um and the inverted clock at 4.93 um. The inverted clock also runs at 1.19 um to both clocked inverters. No met2 is used.
+
+``tests/test_mux_layout.py`` checks the pins and access. A0 and A1 each have two met1 tracks, at 3.91 and 4.25 um, where a router can land an mcon centred on the pin with 0.14 um of clearance. S has one, at 1.53 um, and X has two, at 4.25 and 4.59 um. RESET_B has none, because its gate contact carries the cell's own RESET_B landing. That test is a listed miss (a strict xfail), and is left for the audit's pin access family.

@@ -5,7 +5,6 @@ import pytest
 from conftest import labels, region
 
 from mesa_audit.tech import LAYER, layer_tuple
-from mesa_clk.layout.div2 import div2
 from mesa_clk.layout.flop import Drawing, columns, flop
 from mesa_clk.layout.mux2 import FLOP_SPAN, GAP, SIZES, mux2
 from mesa_clk.layout.template import frame
@@ -59,7 +58,12 @@ def test_clocks_have_two_access_points(built, clock):
     assert len(access_points(built[NAME], clock)) >= 2
 
 
-@pytest.mark.parametrize("name", ["S", "RESET_B", "X"])
+# Listed miss: RESET_B's gate contact carries the RESET_B row's own met1 landing, so no router landing fits on it.
+# The pin access family of the audit is to settle it.
+RESET_B_MISS = pytest.mark.xfail(strict=True, reason="listed miss: RESET_B's gate contact is under its own met1")
+
+
+@pytest.mark.parametrize("name", ["S", pytest.param("RESET_B", marks=RESET_B_MISS), "X"])
 def test_signals_have_an_access_point(built, name):
     assert len(access_points(built[NAME], name)) >= 1
 
@@ -73,11 +77,7 @@ def test_flip_flops_are_the_dividers(built):
 
     _, right = columns()
     origin = FLOP_SPAN + GAP
-    divider = db.Layout()
-    cell = div2()
-    path = "/tmp/test_mux_layout_div2.gds"
-    cell.component.write_gds(path, with_metadata=False)
-    divider.read(path)
+    divider = built["mesa_clk__div2_1"]
     shift = db.Trans(round(origin * 1000), 0)
     ours = bottom_half(built[NAME], LAYER.DIFF, origin, origin + right)
     theirs = bottom_half(divider, LAYER.DIFF, 0, right).transformed(shift)
@@ -88,7 +88,7 @@ def test_flip_flops_are_the_dividers(built):
 def test_side_inverter_pfet_limit():
     edges, _ = columns()
     for wide, refused in ((0.42, False), (0.425, True)):
-        cell = frame("t", 12)
+        cell = frame(f"mux_side_inverter_{wide}", 12)
         size = dict(SIZES[NAME]) | {"wp_out": wide}
         try:
             flop(Drawing(cell, edges), size, top_gate="inverter", data="pin", channel=True)

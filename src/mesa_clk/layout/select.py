@@ -206,7 +206,9 @@ def top_row(d: Drawing, bottom: Row):
     top.li(at["k2"] - HALF, LANE[0], at["k2"] + HALF, P_LICON[1] + 0.08)
     for name in ("a0b", "en0b_x", "en1b_x", "a1b"):
         top.full_gate(name)
-    for name in ("a0b", "en1b_x", "a1b"):
+    # a0b's gate contact leans over k0, so that X has met1 room on k1's strap for a router
+    at["a0b_pad"] = top.pad("a0b", x=snap(at["a0b"] - 0.1))
+    for name in ("en1b_x", "a1b"):
         top.pad(name)
     return top
 
@@ -370,8 +372,12 @@ def select_logic(d: Drawing, width: float):
     at["r_d0b"] = up["r_d0b"]
 
     # g: from the enable gate's p contact along its row to the latch and the gb inverter
-    for x in (at["g_c3"], at["h_in"]):
-        bottom.landing(x, ROWS["g"])
+    bottom.landing(at["g_c3"], ROWS["g"])
+    # narrow landing on the input's n part, to keep S's gate contact reachable beside it: 0.06 along x only
+    # as tall as the mcon, and 0.03 above and below it
+    d.mcon(at["h_in"], ROWS["g"])
+    bottom.met1(at["h_in"] - HALF - 0.06, ROWS["g"] - HALF, at["h_in"] + HALF + 0.06, ROWS["g"] + HALF)
+    bottom.met1(at["h_in"] - HALF - 0.03, ROWS["g"] - HALF - 0.03, at["h_in"] + HALF + 0.03, ROWS["g"] + HALF + 0.03)
     bottom.wire(at["g_c3"], at["h_g"], ROWS["g"])
     bottom.landing(at["h_g"], ROW3[1] - HALF + 0.03)
     bottom.met1(at["h_g"] - HALF - 0.06, ROW3[1] - HALF + 0.03, at["h_g"] + HALF + 0.06, ROWS["g"] + 0.07)
@@ -407,8 +413,8 @@ def select_logic(d: Drawing, width: float):
     a0b_drop = snap((up["d0_pad"] + up["k0"]) / 2)
     top.wire(0.0, a0b_drop, mirror(CHANNEL_TOP))
     top.riser(a0b_drop, mirror(CHANNEL_TOP), PAD_MCON)
-    top.wire(a0b_drop, up["a0b"], PAD_MCON)
-    top.landing(up["a0b"], PAD_MCON)
+    top.wire(a0b_drop, up["a0b_pad"], PAD_MCON)
+    top.landing(up["a0b_pad"], PAD_MCON)
     a1b_drop = snap(up["k4"] + HALF + 0.06 + rule("m1.2") + 0.07 + 0.07)
     top.wire(a1b_drop, width, mirror(CHANNEL_TOP))
     top.riser(a1b_drop, mirror(CHANNEL_TOP), PAD_MCON)
@@ -423,7 +429,7 @@ def select_logic(d: Drawing, width: float):
         top.landing(x, PAD_MCON)
 
     # pins: X on the output gate's lane, RESET_B and S on their gate contacts
-    d.pin("X", "li1", up["k1"] - HALF, LANE[0], up["k2"] + HALF, LANE[1], top=True)
+    d.pin("X", "li1", up["k1"] - HALF, N_LICON[0] - 0.08, up["k1"] + HALF, LANE[1], top=True)
     for name, gate in (("RESET_B", "g_reset"), ("S", "h_s")):
         d.pin(name, "li1", at[gate] - HALF, ROW3[0] - 0.08, at[gate] + HALF, ROW3[1] + 0.08)
 
