@@ -12,7 +12,7 @@ COLUMNS = 2
 
 
 class WaveformError(ValueError):
-    """The waveform can't give a duty cycle."""
+    """The waveform can't be read, or can't give the figure asked of it (a duty cycle here, pulses for the glitch bench)."""
 
 
 def read_waveform(path: Path) -> tuple[list[float], list[float]]:
@@ -28,7 +28,7 @@ def read_waveform(path: Path) -> tuple[list[float], list[float]]:
         if not fields:
             continue
         if len(fields) != COLUMNS:
-            raise WaveformError(f"{path}:{number}: {len(fields)} columns where time and v(q) were expected: {line.strip()!r}")
+            raise WaveformError(f"{path}:{number}: {len(fields)} columns where time and one voltage were expected: {line.strip()!r}")
         try:
             time, value = (float(field) for field in fields)
         except ValueError:

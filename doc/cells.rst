@@ -120,20 +120,23 @@ The Verilog model and the schematic are run through the same stimulus by ``tests
 
 The shorter input half period in these runs is 3.5 ns.
 
-The ``glitch`` bench (``benches/glitch.sp``, written by ``benches/glitch_program.py``) runs the extracted layout in two instances. In the first, A0 has a 7.3 ns period and A1 10 ns, and S is switched once at each of 16 fixed phases of A0 and reversed at each stage of a handover. The second runs the held-select case above. ``benches/glitch_pulses.py`` prints the shortest high or low pulse of X over the shorter input half period. From ``signoff sim signoff/mesa_clk.toml glitch`` on 2026-12-20:
+The ``glitch`` bench (``benches/glitch.sp``, written by ``benches/glitch_program.py``) runs the extracted layout in two instances. In the first, A0 has a 7.3 ns period and A1 10 ns, and S is switched once at each of 16 fixed phases of A0 and reversed at each stage of a handover. The second runs the held-select case above. ``benches/glitch_pulses.py`` prints the shortest high or low pulse of X over the shorter input half period, from both instances. From ``signoff sim signoff/mesa_clk.toml glitch`` at commit ``b3b404c``, on 2026-12-20:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Ratio
-     - Where
+     - Shortest pulse, held-select instance
+     - Shortest pulse, switching instance
    * - tt
-     - 0.98711
-     - Held-select case: a low pulse of 3.455 ns of A0 after the handover, over a half period of 3.5 ns
+     - 0.98709
+     - 3.455 ns low, of A0 after the handover (0.98709 of 3.5 ns)
+     - 3.632 ns high, after the phase switch 7 of 16 (0.99514 of 3.65 ns)
    * - ss
-     - 0.96944
-     - Held-select case: a low pulse of 3.393 ns of A0 after the handover, over a half period of 3.5 ns
+     - 0.96941
+     - 3.393 ns low, of A0 after the handover (0.96941 of 3.5 ns)
+     - 3.588 ns low, after the reversal at handover step 2 (0.98297 of 3.65 ns)
 
 The specification asks for at least 0.9. In the held-select instance on the extracted layout, X gives no pulse shorter than those above: 10 pulses in all, at both corners, with no 0.3 ns pulse.
 
@@ -144,7 +147,7 @@ Liberty, its arcs and the mux's energy row are not built yet, and stand in ``sig
 Layout
 ------
 
-The cell is 59 columns wide, 27.14 by 5.44 um or 147.64 um². That is 1.229 of the kit's reference circuit of four ``dfrtn_1``, a ``nor2_1``, an ``and2b_1`` and an ``a22o_1`` (120.12 um²). The goal ``mux2_1_area_ratio`` asks for at most 0.6, so it stays open in ``signoff/pending``. The four flip-flops alone take 4 × 4.435 um of width, or 96.5 um². That is about as much as the four ``dfrtn_1`` of the reference, so the goal's 28 columns can't hold this circuit. The schematic has 150 transistors.
+The cell is 59 columns wide, 27.14 by 5.44 um or 147.64 um². That is 1.229 of the kit's reference circuit of four ``dfrtn_1``, a ``nor2_1``, an ``and2b_1`` and an ``a22o_1`` (120.12 um²). The goal ``mux2_1_area_ratio`` asks for at most 0.6, so it stays open in ``signoff/pending``. The four flip-flops alone take 4 × 4.435 um of width, or 96.5 um². That is about as much as the four ``dfrtn_1`` of the reference, so the goal's 28 columns can't hold this circuit. The schematic has 150 transistors. ``signoff run signoff/mesa_clk.toml --only drc,lvs,lef,abutment,original,pex,rebuilt`` at commit ``b3b404c`` passed all seven checks and gave ``wiring_fF`` of 70.88 fF, the extracted capacitance of the cell's wiring.
 
 ``src/mesa_clk/layout/mux2.py`` draws the cell, and ``src/mesa_clk/layout/select.py`` the select logic. Each flip-flop is the divider's, drawn by ``flop()`` in ``src/mesa_clk/layout/flop.py``, the function that also draws ``mesa_clk__div2_1``. From left to right:
 

@@ -88,7 +88,7 @@ A review of the plan for the next five pieces of work, made after the first cell
      - At power-up with A1 stopped, RESET_B low and S at 0, a held select that comes up at 1 waits for A1's enable, so X stays low with A0 running.
      - critical
      - While RESET_B is low the held select follows S.
-     - Not built yet (glitch-free mux), on the pending list.
+     - ``tests/test_mux_stopped_clock.py`` runs the ``stopped_clock`` bench on the extracted ``mesa_clk__mux2_1`` at tt. One instance starts with the held select set by ``.ic`` to side 1 while A1 is still, and the test fails unless X follows A0 within two falling edges of A0 after RESET_B's release.
    * - 14
      - Pin access on li1 tracks alone counts no point on either pin of ``sky130_fd_sc_hd__inv_1``, and none on 149 of 1,693 li1 signal pins of hd, which OpenROAD reaches.
      - major
@@ -123,7 +123,7 @@ A review of the plan for the next five pieces of work, made after the first cell
      - If S returns during a handover, both enables of the mux can rise. With periods of 7 ns on A0 and 10 ns on A1, S falling 0.3 ns after A1's first stage has taken a 1 gives X a 0.3 ns low pulse, which one switch of S at each of the 16 phases never shows.
      - critical
      - The mux holds its select internally and takes a new S only once the previous handover has finished. Benches reverse S at each stage of a handover and measure the high and low pulses of X.
-     - Not built yet (glitch-free mux), on the pending list.
+     - The row ``glitch_mux2_1`` of ``signoff run signoff/mesa_clk.toml``, whose ``glitch`` bench runs this case as its second instance on the extracted layout at tt and ss, and reverses S at each stage of a handover in its first. At commit ``b3b404c`` the case gave no pulse shorter than 3.39 ns (``doc/cells.rst``, Verification). ``tests/test_mux_function.py`` runs it on the schematic.
    * - 2
      - The dividers have only minimum pulse widths on CLK, so a 0.40 ns clock that meets 0.15 ns high and low passes timing analysis while a 0.45 ns feedback loop misses a toggle.
      - major

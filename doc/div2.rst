@@ -115,6 +115,8 @@ The cell is nine columns wide (4.14 by 5.44 um, 22.52 um²), 0.783 of ``sky130_f
 
 The outputs of each latch's two clocked inverters share the diffusion contact between X and Y. In each gap the pfet part of X turns in poly to Y's nfet, so CLK reaches all four clocked nfets and pfets without a contact. clkb reaches X's nfets through contacts: in the bottom half from the clock inverter's drain by met1, and in the top half by a li1 lane that rises from Y's contact in the middle and a short met1 step over the s1 contact. s1 descends into the middle and runs in li1 to the master input's lane. m2 and s2 leave their NANDs in met1 over the p diffusion. The cell uses no met2, and its met1 other than the rails is in the LEF as obstruction.
 
+``flop()`` in ``src/mesa_clk/layout/flop.py`` draws this flip-flop, and ``src/mesa_clk/layout/div2.py`` calls it once. ``mesa_clk__mux2_1`` calls it four times, as the two synchroniser stages of each side, with the data input on a pin and a met1 channel over it (``doc/cells.rst``). After the function was split out, the divider's GDS was compared with the one drawn before by an XOR in KLayout, which found no difference.
+
 Figures
 -------
 
