@@ -25,12 +25,54 @@ def test_boundary_is_double_height_on_the_site(built, name):
     assert um(region(built[name], layer_tuple(LAYER.AREAID_SC)).bbox()) == (left, bottom, right, top)
 
 
+RAILS = [(-0.24, 0.24), (2.48, 2.96), (5.2, 5.68)]
+FINGER = 0.3  # widest met1 that may join a rail from inside the cell, as a supply finger
+
+
+def rail_shapes(metal: db.Region, width: float):
+    """Each rail band's met1 across and past the cell, and the met1 outside the bands that joins a rail."""
+    wide = round(width * 1000)
+    bands = [db.Box(-1000, round(y0 * 1000), wide + 1000, round(y1 * 1000)) for y0, y1 in RAILS]
+    across = [um(piece.bbox()) for band in bands for piece in (metal & db.Region(band)).merged().each()]
+    outside = metal.merged() - db.Region(bands)
+    joined = outside.interacting(db.Region([band.enlarged(0, 1) for band in bands]))
+    return across, [um(polygon.bbox()) for polygon in joined.each()]
+
+
 @pytest.mark.parametrize("name", NAMES)
 def test_rails(built, name):
+    # Each rail band holds one full-width rectangle and nothing past the cell's sides; met1 that joins a rail
+    # from inside the cell is a supply finger, no wider than FINGER.
     width = um(region(built[name], layer_tuple(LAYER.PR_BOUNDARY)).bbox())[2]
-    metal = region(built[name], layer_tuple(LAYER.MET1))
-    rails = [um(polygon.bbox()) for polygon in metal.each() if polygon.bbox().width() >= round(width * 1000)]
-    assert sorted(rails, key=lambda box: box[1]) == [(0, -0.24, width, 0.24), (0, 2.48, width, 2.96), (0, 5.2, width, 5.68)]
+    across, joined = rail_shapes(region(built[name], layer_tuple(LAYER.MET1)), width)
+    print(name, "rails", across, "fingers", joined)
+    assert [box for box in across] == [(0, y0, width, y1) for y0, y1 in RAILS]
+    assert all(box[2] - box[0] <= FINGER for box in joined)
+
+
+def box_region(*boxes):
+    return db.Region([db.Box(*(round(value * 1000) for value in box)) for box in boxes])
+
+
+@pytest.mark.parametrize("extra, passes", [
+    ((), True),
+    (((1.0, 2.96, 1.14, 3.4),), True),            # a finger
+    (((1.0, 2.96, 1.0 + FINGER + 0.005, 3.4),), False),  # just past the widest finger
+    (((0, 2.96, 2.0, 3.0),), False),              # a second rail's worth of metal on one
+    (((-0.1, 2.48, 0, 2.96),), False),            # a rail past the cell's side
+])
+def test_rail_shapes_cases(extra, passes):
+    width = 2.76
+    metal = box_region(*[(0, y0, width, y1) for y0, y1 in RAILS], *extra)
+    across, joined = rail_shapes(metal, width)
+    outcome = across == [(0, y0, width, y1) for y0, y1 in RAILS] and all(box[2] - box[0] <= FINGER for box in joined)
+    assert outcome is passes
+
+
+def test_rail_shapes_missing_rail_fails():
+    width = 2.76
+    across, _ = rail_shapes(box_region((0, -0.24, width, 0.24), (0, 5.2, width, 5.68)), width)
+    assert across != [(0, y0, width, y1) for y0, y1 in RAILS]
 
 
 @pytest.mark.parametrize("name", NAMES)

@@ -5,7 +5,7 @@ import math
 from mesa_audit.tech import LAYER
 
 from .flop import CHANNEL, DATA_MCON, HALF, M2_MET1, Drawing, columns, flop
-from .select import select_logic
+from .select import on_track, past_track, select_logic
 from .template import SITE_WIDTH, frame, mirror, snap
 
 # Sizes of cells/spice/mesa_clk__mux2_1.spice; the stage 1 flip-flop's top inverter is the side inverter.
@@ -16,12 +16,13 @@ SIZES = {"mesa_clk__mux2_1": {"wn_clk": 0.42, "wp_clk": 0.42, "wp_ti3": 0.42, "w
 # stage 2 with its reset end towards the select logic.
 FLOP_SPAN = 4.435      # a flip-flop with its reset pad past c4, its npc half of npc.2 inside the edge
 GAP = 0.5              # between the two stages of a side
-LOGIC = 8.4            # least width of the select logic between the sides
+LOGIC = 8.615          # least width of the select logic between the sides, with S on an li1 track
 REQUEST, RESET, CLOCK_TOP = CHANNEL
 CLOCK_ROW = 1.19       # the side's inverted clock to both clock inverters
 REQUEST_LOW = 1.87     # the request row inside the select logic
 INNER = 2 * FLOP_SPAN + GAP
 BRIDGE = (4.40, 4.55)  # the side's clock in poly from one top inverter's gate contact to the other
+STUB = (4.215, 4.615)  # the clock pin's stub to an li1 track, clear of the top drain's contact below it
 
 
 class Side:
@@ -59,6 +60,11 @@ def side(cell, mirrored: bool, npc: list, size: dict, clock: str):
     # its gate joined in poly over both c0 columns between the diffusions
     strip = stage1.top_input
     d.pin(clock, "li1", at1(strip[2]), strip[1], at1(strip[0]), strip[3])
+    # Both top inverters' gate contacts are pieces of the clock pin. Where no li1 track crosses one, a stub
+    # reaches over the next track inwards, above the top drain's contact.
+    for left, right in ((at1(strip[2]), at1(strip[0])), (at2(stage2.top_input[0]), at2(stage2.top_input[2]))):
+        if not on_track(d, left, right):
+            d.li(right, STUB[0], past_track(d, right, 1), strip[3])
     gate1, gate2 = at1(edges["g1"] + 0.075), at2(edges["g1"] + 0.075)
     d.rect(LAYER.POLY, gate1 - 0.075, BRIDGE[0], gate2 + 0.075, BRIDGE[1])
 
@@ -105,7 +111,10 @@ def side(cell, mirrored: bool, npc: list, size: dict, clock: str):
     # RESET_B along the channel row, down to both reset pads
     for stage, at in ((stage1, at1), (stage2, at2)):
         x = at((stage.reset[0] + stage.reset[2]) / 2)
-        d.li(x - HALF, RESET - HALF - 0.03, x + HALF, stage.reset[3])
+        # the riser reaches over the li1 track on its left where none crosses it, so that every piece of the
+        # RESET_B pin is on a track
+        left = x - HALF if on_track(d, x - HALF, x + HALF) else past_track(d, x - HALF, -1)
+        d.li(left, RESET - HALF - 0.03, x + HALF, stage.reset[3])
         d.landing(x, RESET)
     wire(d, at1((stage1.reset[0] + stage1.reset[2]) / 2), INNER, RESET)
     return stage1, first

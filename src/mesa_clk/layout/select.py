@@ -1,6 +1,8 @@
 """Select logic of the mux: held-select latch, its enable, the synchronisers' requests and the output gate"""
 
-from mesa_audit.tech import LAYER, rule
+import math
+
+from mesa_audit.tech import LAYER, kit_tracks, rule
 
 from .flop import HALF, JOG, MIDDLE_LICON, N_LICON, N_LICON_HIGH, N_MCON_HIGH, P_LICON, P_TOP, ROW1, ROW3, Drawing
 from .mos import LICON
@@ -145,6 +147,31 @@ def nand2(row: Row, names: tuple, out_right: bool, gates: bool = True, fingers: 
         row.full_gate(b)
 
 
+# The latch's S gate from its hs gate: h_hs, h_keep, h_c1, h_in and h_s with their gaps
+S_FROM_HS = 0.42 + 0.34 + 0.34 + 0.42
+
+
+def track_shift(d: Drawing, x: float, towards: int = 1) -> float:
+    """How far x must move in the drawing's own frame, towards its right (1) or left (-1), to lie on an li1 track."""
+    track = kit_tracks()["li1"]
+    where = d.at(x)
+    # the drawing's frame runs right to left in the cell when it is flipped
+    step = -towards if d.flip else towards
+    index = (where - track.offset) / track.pitch
+    index = math.ceil(round(index, 6)) if step > 0 else math.floor(round(index, 6))
+    return snap(abs(track.offset + index * track.pitch - where) * towards)
+
+
+def on_track(d: Drawing, x0: float, x1: float) -> bool:
+    """Whether an li1 track crosses the span x0 to x1 of the drawing's own frame."""
+    return abs(track_shift(d, min(x0, x1))) <= abs(x1 - x0) + 1e-9
+
+
+def past_track(d: Drawing, x: float, towards: int, margin: float = 0.05) -> float:
+    """The frame x that lies margin past the next li1 track from x, towards the frame's right (1) or left (-1)."""
+    return snap(x + track_shift(d, x, towards) + towards * margin)
+
+
 def top_row(d: Drawing, bottom: Row):
     """Top half: side 0's request NAND over the enable gate's hsb and en1b, the output OAI22 and side 1's NAND."""
     top = Row(d, True)
@@ -174,8 +201,11 @@ def top_row(d: Drawing, bottom: Row):
     top.end(n_width=0.52, p_width=0.79)
     at["r_en0b"] = snap(at["k4"] + 0.34)
 
-    # d1b = !(en0b & hs), n output on the right
-    top.start(snap(at["r_en0b"] + 0.34 - 0.06 - HALF))
+    # d1b = !(en0b & hs), n output on the right; it sets the latch's place below, moved right as far as puts the
+    # latch's S gate contact on an li1 track
+    start = snap(at["r_en0b"] + 0.34 - 0.06 - HALF)
+    hs_gate = start + 0.06 + LICON + 0.08 + GATE + 0.08 + LICON + 0.08 + GATE / 2
+    top.start(snap(start + track_shift(d, hs_gate + S_FROM_HS)))
     top.contact("d1_k0")
     top.gate("d1_en0b")
     top.contact("d1_k1", 0.08)
@@ -349,6 +379,8 @@ def select_logic(d: Drawing, width: float):
     hs_inverter(bottom, snap(enable_right + rule("difftap.3")))
     left = snap(up["d1_hs"] - 0.075 - 0.055 - LICON - 0.06)
     latch_right = latch(bottom, left)
+    if track_shift(d, at["h_s"]):
+        raise ValueError(f"the latch's S gate at {d.at(at['h_s'])} um is off the li1 tracks")
     bottom.poly(up["d1_hs"] - GATE / 2, P_TOP, up["d1_hs"] + GATE / 2, mirror(P_TOP))
 
     # en0b: poly bus through the middle from the enable gate to both top gates, fed from met1 between the islands
