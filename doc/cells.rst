@@ -120,7 +120,7 @@ The Verilog model and the schematic are run through the same stimulus by ``tests
 
 The shorter input half period in these runs is 3.5 ns.
 
-The ``glitch`` bench (``benches/glitch.sp``, written by ``benches/glitch_program.py``) runs the extracted layout in two instances. In the first, A0 has a 7.3 ns period and A1 10 ns, and S is switched once at each of 16 fixed phases of A0 and reversed at each stage of a handover. The second runs the held-select case above. ``benches/glitch_pulses.py`` prints the shortest high or low pulse of X over the shorter input half period, from both instances. From ``signoff sim signoff/mesa_clk.toml glitch`` at commit ``b3b404c``, on 2026-12-20:
+The ``glitch`` bench (``benches/glitch.sp``, written by ``benches/glitch_program.py``) runs the extracted layout in two instances. In the first, A0 has a 7.3 ns period and A1 10 ns, and S is switched once at each of 16 fixed phases of A0 and reversed at each stage of a handover. The second runs the held-select case above. ``benches/glitch_pulses.py`` prints the shortest high or low pulse of X over the shorter input half period, from both instances. From ``signoff sim signoff/mesa_clk.toml glitch`` at commit ``01bc737``, on 2026-12-20:
 
 .. list-table::
    :header-rows: 1
@@ -130,13 +130,13 @@ The ``glitch`` bench (``benches/glitch.sp``, written by ``benches/glitch_program
      - Shortest pulse, held-select instance
      - Shortest pulse, switching instance
    * - tt
-     - 0.98709
-     - 3.455 ns low, of A0 after the handover (0.98709 of 3.5 ns)
-     - 3.632 ns high, after the phase switch 7 of 16 (0.99514 of 3.65 ns)
+     - 0.98708
+     - 3.455 ns low, of A0 after the handover (0.98708 of 3.5 ns)
+     - 3.633 ns high, after the phase switch 7 of 16 (0.99532 of 3.65 ns)
    * - ss
-     - 0.96941
-     - 3.393 ns low, of A0 after the handover (0.96941 of 3.5 ns)
-     - 3.588 ns low, after the reversal at handover step 2 (0.98297 of 3.65 ns)
+     - 0.96939
+     - 3.393 ns low, of A0 after the handover (0.96939 of 3.5 ns)
+     - 3.587 ns low, after the reversal at handover step 2 (0.98266 of 3.65 ns)
 
 The specification asks for at least 0.9. In the held-select instance on the extracted layout, X gives no pulse shorter than those above: 10 pulses in all, at both corners, with no 0.3 ns pulse.
 
@@ -147,14 +147,14 @@ Liberty, its arcs and the mux's energy row are not built yet, and stand in ``sig
 Layout
 ------
 
-The cell is 59 columns wide, 27.14 by 5.44 um or 147.64 um². That is 1.229 of the kit's reference circuit of four ``dfrtn_1``, a ``nor2_1``, an ``and2b_1`` and an ``a22o_1`` (120.12 um²). The goal ``mux2_1_area_ratio`` asks for at most 0.6, so it stays open in ``signoff/pending``. The four flip-flops alone take 4 × 4.435 um of width, or 96.5 um². That is about as much as the four ``dfrtn_1`` of the reference, so the goal's 28 columns can't hold this circuit. The schematic has 150 transistors. ``signoff run signoff/mesa_clk.toml --only drc,lvs,lef,abutment,original,pex,rebuilt`` at commit ``b3b404c`` passed all seven checks and gave ``wiring_fF`` of 70.88 fF, the extracted capacitance of the cell's wiring.
+The cell is 60 columns wide, 27.6 by 5.44 um or 150.14 um². That is 1.250 of the kit's reference circuit of four ``dfrtn_1``, a ``nor2_1``, an ``and2b_1`` and an ``a22o_1`` (120.12 um²). The goal ``mux2_1_area_ratio`` asks for at most 0.6, so it stays open in ``signoff/pending``. The four flip-flops alone take 4 × 4.435 um of width, or 96.5 um². That is about as much as the four ``dfrtn_1`` of the reference, so the goal's 28 columns can't hold this circuit. The 60th column moves the latch and side 1's NAND by 0.215 um, so that S's gate contact lies on an li1 track (the audit's ``GRID.PIN_TRACK``). The schematic has 150 transistors. ``signoff run signoff/mesa_clk.toml --only drc,lvs,lef,abutment,original,pex,rebuilt`` at commit ``01bc737`` passed all seven checks and gave ``wiring_fF`` of 71.51 fF, the extracted capacitance of the cell's wiring.
 
 ``src/mesa_clk/layout/mux2.py`` draws the cell, and ``src/mesa_clk/layout/select.py`` the select logic. Each flip-flop is the divider's, drawn by ``flop()`` in ``src/mesa_clk/layout/flop.py``, the function that also draws ``mesa_clk__div2_1``. From left to right:
 
 - Side 0: stage 1 mirrored, with its reset end at the cell's edge, a 0.5 um routing gap, and stage 2.
-- The select logic, 8.4 um wide. Its bottom half holds the enable gate, the latch that keeps hs, and its inverters. Its top half holds the two input NANDs, which request each side, and the output OAI22.
+- The select logic, 8.86 um wide. Its bottom half holds the enable gate, the latch that keeps hs, and its inverters. Its top half holds the two input NANDs, which request each side, and the output OAI22.
 - Side 1, the mirror of side 0.
 
 Where the divider has its output inverter, each stage holds one of its side's two clock inverters, which drive the inverted clock in parallel. A0 and A1 are li1 pins on stage 1's inverter gates, and the two gates of each side are joined in poly. Over each side's flip-flops, a met1 channel carries the request at 1.89 um, RESET_B at 2.195 um and the inverted clock at 4.93 um. The inverted clock also runs at 1.19 um to both clocked inverters. No met2 is used.
 
-``tests/test_mux_layout.py`` checks the pins and access. A0 and A1 each have two met1 tracks, at 3.91 and 4.25 um, where a router can land an mcon centred on the pin with 0.14 um of clearance. S has one, at 1.53 um, and X has two, at 4.25 and 4.59 um. RESET_B has none, because its gate contact carries the cell's own RESET_B landing. That test is a listed miss (a strict xfail), and is left for the audit's pin access family.
+``tests/test_mux_layout.py`` checks the pins and access. A0 and A1 each have two met1 tracks, at 3.91 and 4.25 um, where a router can land an mcon centred on the pin with 0.14 um of clearance. S has one, at 1.53 um, and X has two, at 4.25 and 4.59 um. RESET_B has none, because its gate contact carries the cell's own RESET_B landing. Each piece of every li1 pin is crossed by an li1 track: stubs carry the second gate contact of each clock and stage 1's reset risers over the next track. That test is a listed miss (a strict xfail), and is left for the audit's pin access family.

@@ -123,7 +123,7 @@ A review of the plan for the next five pieces of work, made after the first cell
      - If S returns during a handover, both enables of the mux can rise. With periods of 7 ns on A0 and 10 ns on A1, S falling 0.3 ns after A1's first stage has taken a 1 gives X a 0.3 ns low pulse, which one switch of S at each of the 16 phases never shows.
      - critical
      - The mux holds its select internally and takes a new S only once the previous handover has finished. Benches reverse S at each stage of a handover and measure the high and low pulses of X.
-     - The row ``glitch_mux2_1`` of ``signoff run signoff/mesa_clk.toml``, whose ``glitch`` bench runs this case as its second instance on the extracted layout at tt and ss, and reverses S at each stage of a handover in its first. At commit ``b3b404c`` the case gave no pulse shorter than 3.39 ns (``doc/cells.rst``, Verification). ``tests/test_mux_function.py`` runs it on the schematic.
+     - The row ``glitch_mux2_1`` of ``signoff run signoff/mesa_clk.toml``, whose ``glitch`` bench runs this case as its second instance on the extracted layout at tt and ss, and reverses S at each stage of a handover in its first. At commit ``01bc737`` the case gave no pulse shorter than 3.39 ns (``doc/cells.rst``, Verification). ``tests/test_mux_function.py`` runs it on the schematic.
    * - 2
      - The dividers have only minimum pulse widths on CLK, so a 0.40 ns clock that meets 0.15 ns high and low passes timing analysis while a 0.45 ns feedback loop misses a toggle.
      - major
