@@ -3,7 +3,7 @@ CI timing
 
 ``.ci/run`` installs any missing EDA tool from Debian's packages, then runs ``make test``: the GDS and LEF build, pytest, the audits of sky130_fd_sc_hd and mesa_clk, ``signoff extract`` and ``signoff run signoff/mesa_clk.toml``. Its budget is 45 minutes on two cores, well inside CI's own limit.
 
-``.ci/run`` of commit ``bfe2ec6``, in a fresh clone with an empty ``HOME`` under ``taskset -c 0,1``, passed with ``make test`` taking 178 s. With the divide-by-2 cell, ``.ci/run`` of commit ``747caab`` passed the same way in 226 s, of which ``make test`` took 225 s (pytest 18.9 s for 243 tests).
+``.ci/run`` of commit ``bfe2ec6``, in a fresh clone with an empty ``HOME`` under ``taskset -c 0,1``, passed with ``make test`` taking 178 s. With the divide-by-2 cell, ``.ci/run`` of commit ``747caab`` passed the same way in 226 s, of which ``make test`` took 225 s (pytest 18.9 s for 243 tests). With the clock mux and its glitch bench, ``.ci/run`` of commit ``7ff2492`` passed the same way in 401 s, of which ``make test`` took 400 s (pytest 64.2 s for 371 tests and one listed miss).
 
 The table gives each step's time on two cores (``taskset -c 0,1``), measured on 2026-12-20 in a fresh clone of commit ``28cc292`` with an empty ``HOME``, each step run on its own after the one before. The pytest figure is from a second run once the GDS had been built, as ``make test`` runs it.
 
