@@ -2,14 +2,13 @@
 
 import klayout.db as db
 import pytest
-from conftest import labels, region
+from conftest import access_points, labels, region
 
 from mesa_audit.tech import LAYER, layer_tuple
 from mesa_clk.layout.div2 import SIZES, div2
 from mesa_clk.layout.flop import WIDE_TI3
 
 NAME = "mesa_clk__div2_1"
-TRACKS = [0.17 + 0.34 * k for k in range(16)]  # met1 tracks of the kit's technology LEF
 
 
 def fits(name, **change):
@@ -42,23 +41,7 @@ def test_no_met2(built):
 
 
 def test_clk_has_two_access_points(built):
-    # An mcon centred on a met1 track and on the pin's centre line, inside the li1 pin, with a 0.29 by 0.23 um
-    # landing at least 0.14 um from all other met1.
-    layout = built[NAME]
-    pin = region(layout, layer_tuple(LAYER.LI1_PIN))
-    clk = labels(layout, layer_tuple(LAYER.LI1_LABEL))["CLK"]
-    shape = [polygon.bbox() for polygon in pin.each() if polygon.bbox().contains(db.Point(clk.x, clk.y))][0]
-    metal = region(layout, layer_tuple(LAYER.MET1))
-    centre = shape.center().x
-    points = []
-    for track in TRACKS:
-        y = round(track * 1000)
-        via = db.Box(centre - 85, y - 85, centre + 85, y + 85)
-        landing = db.Box(centre - 145, y - 115, centre + 145, y + 115)
-        if shape.contains(via.p1) and shape.contains(via.p2) and not metal.interacting(db.Region(landing.enlarged(139))):
-            points.append(track)
-    print("CLK access points at met1 tracks", points)
-    assert len(points) >= 2
+    assert len(access_points(built[NAME], "CLK")) >= 2
 
 
 def test_default_sizes_fit():

@@ -2,7 +2,7 @@
 
 import klayout.db as db
 import pytest
-from conftest import labels, region
+from conftest import access_points, labels, region
 
 from mesa_audit.tech import LAYER, layer_tuple
 from mesa_clk.layout.flop import Drawing, columns, flop
@@ -10,27 +10,7 @@ from mesa_clk.layout.mux2 import FLOP_SPAN, GAP, SIZES, mux2
 from mesa_clk.layout.template import frame
 
 NAME = "mesa_clk__mux2_1"
-TRACKS = [0.17 + 0.34 * k for k in range(16)]  # met1 tracks of the kit's technology LEF
 PINS = {"A0", "A1", "S", "RESET_B", "X"}
-
-
-def access_points(layout, name):
-    """Met1 tracks where an mcon on the pin's centre line fits inside the li1 pin, its landing 0.14 um clear of all
-    other met1 of the cell."""
-    pin = region(layout, layer_tuple(LAYER.LI1_PIN))
-    text = labels(layout, layer_tuple(LAYER.LI1_LABEL))[name]
-    shape = [polygon.bbox() for polygon in pin.each() if polygon.bbox().contains(db.Point(text.x, text.y))][0]
-    metal = region(layout, layer_tuple(LAYER.MET1))
-    centre = shape.center().x
-    points = []
-    for track in TRACKS:
-        y = round(track * 1000)
-        via = db.Box(centre - 85, y - 85, centre + 85, y + 85)
-        landing = db.Box(centre - 145, y - 115, centre + 145, y + 115)
-        if shape.contains(via.p1) and shape.contains(via.p2) and not metal.interacting(db.Region(landing.enlarged(139))):
-            points.append(track)
-    print(f"{name} access points at met1 tracks", points)
-    return points
 
 
 def test_size_and_sites(built):
