@@ -42,6 +42,13 @@ def test_clock_pins_are_clock_use(tmp_path):
     assert [pin.use for pin in pins("cell", root)] == ["clock", "signal"]
 
 
+def test_timing_checks_make_no_clock(tmp_path):
+    model = ("module cell (X, A, S);\n output reg X;\n input A, S;\n always @(negedge A) X <= S;\n"
+             " specify\n  $setuphold(negedge A, posedge S, 0.1, 0.0);\n endspecify\nendmodule\n")
+    root = make(tmp_path, ".subckt cell A S X\n.ends\n", model)
+    assert [pin.use for pin in pins("cell", root)] == ["clock", "signal", "signal"]
+
+
 def test_port_missing_from_the_model(tmp_path):
     root = make(tmp_path, ".subckt cell A B X\n.ends\n", "module cell (X, A);\n output X;\n input A;\nendmodule\n")
     with pytest.raises(ValueError, match="port B of the schematic"):

@@ -41,7 +41,8 @@ def verilog_directions(name: str, root: Path = ROOT) -> dict[str, str]:
 def verilog_clocks(name: str, root: Path = ROOT) -> set[str]:
     """Inputs that clock the model: named in an edge of an always block, and never tested as a level there."""
     path = root / "cells" / "verilog" / f"{name}.v"
-    text = re.sub(r"//.*", "", path.read_text())
+    # timing checks of the specify block name data edges too, so only the behaviour is read
+    text = re.sub(r"\bspecify\b.*?\bendspecify\b", "", re.sub(r"//.*", "", path.read_text()), flags=re.S)
     edges = set(re.findall(r"\b(?:posedge|negedge)\s+(\w+)", text))
     levels = set(re.findall(r"\bif\s*\(\s*[!~]?\s*(\w+)\s*\)", text))
     return edges - levels
