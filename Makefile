@@ -11,8 +11,10 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LAYOUT_SOURCES := $(wildcard src/mesa_audit/tech/*.py src/mesa_clk/layout/*.py)
+CHAR_SOURCES := $(wildcard src/mesa_clk/characterise/*.py) src/mesa_clk/studies/spice.py
+LIBS := build/lib/tt/mesa_clk__tt_025C_1v80.lib build/lib/ss/mesa_clk__ss_100C_1v60.lib
 
-.PHONY: all venv gds lef extract audit audit-mesa_clk sweep sweep-div2 signoff test clean
+.PHONY: all venv gds lef extract lib specify audit audit-mesa_clk sweep sweep-div2 signoff test clean
 
 all: venv gds lef audit
 
@@ -40,6 +42,16 @@ extract: $(EXTRACTED)
 build/extracted/%.spice: build/gds/%.gds cells/spice/%.spice
 	signoff extract $(CONFIG) $*
 
+lib: $(LIBS)
+
+# One ngspice process per cell, corner and part, as many at once as this process has cores.
+$(LIBS) &: $(EXTRACTED) $(CHAR_SOURCES) $(wildcard cells/lef/mesa_clk__*.lef)
+	$(PY) -m mesa_clk.characterise
+
+# Rewrites the specify blocks of the committed Verilog models from the tt Liberty.
+specify: build/lib/tt/mesa_clk__tt_025C_1v80.lib
+	$(PY) -m mesa_clk.characterise.specify $<
+
 # Another library's findings are reported, not failed on; only an input the audit can't read (exit 2) stops the build.
 audit: venv
 	$(PY) -m mesa_audit check --library audit/$(AUDIT_LIBRARY).toml || [ $$? -eq 1 ]
@@ -53,10 +65,10 @@ sweep: venv
 sweep-div2: venv
 	$(PY) -m mesa_clk.studies.div2_sweep
 
-signoff: gds lef extract
+signoff: gds lef extract lib
 	signoff run $(CONFIG)
 
-test: venv gds lef
+test: venv gds lef extract lib
 	$(PY) -m pytest
 	$(MAKE) audit audit-mesa_clk
 	$(MAKE) signoff

@@ -16,7 +16,7 @@ The plan for mesa-audit and mesa_clk went through a design review before any des
      - One ngspice process per point meant 2,000 to 2,700 model loads of 9 to 11 s each, or 3 to 4 hours on two cores against a 12 minute slot.
      - critical
      - One ngspice process per cell and corner runs all of that cell's points through ``alter``, with short windows from ``.ic`` and searches capped at eight steps.
-     - Not built yet (characterisation). That issue adds the test that counts the ngspice launches of a full ``make lib``, and its two-core time then goes into ``doc/ci.rst``.
+     - ``tests/test_characterise_run.py`` checks that the last ``make lib`` started exactly one ngspice process for each of the 16 parts of its plan (``doc/characterisation.rst``), and ``doc/ci.rst`` gives the two-core time of ``make lib``.
    * - 2
      - The hd tables have other indexes at each corner in 411 of 414 cells, so growth at each table's centre gave a median of 2.043 where a fixed point gives 1.734.
      - major
@@ -103,7 +103,7 @@ A review of the plan for the next five pieces of work, made after the first cell
      - Twelve five-by-five constraint tables of the mux at eight search steps are about 2,400 transients a corner, or 21 minutes for one process.
      - major
      - Constraint tables of three by three, searches started from the neighbour's bracket, and a point count per cell and arc written before coding.
-     - Not built yet (characterisation), on the pending list.
+     - The point budget in ``doc/characterisation.rst`` (three-by-three tables, at most 1,480 transients a corner in 16 processes), the launch count of ``tests/test_characterise_run.py`` and the two-core time of ``make lib`` in ``doc/ci.rst``.
    * - 17
      - Taps at 27.5 and 55.5 um in a 60 um row pass a test of one tap per pitch from both ends, yet leave diffusion 27 um from a tap.
      - major
@@ -128,7 +128,7 @@ A review of the plan for the next five pieces of work, made after the first cell
      - The dividers have only minimum pulse widths on CLK, so a 0.40 ns clock that meets 0.15 ns high and low passes timing analysis while a 0.45 ns feedback loop misses a toggle.
      - major
      - The shortest CLK period at which each divider still divides is characterised at both corners and written as the Liberty minimum period of CLK. A test checks that a shorter clock is reported as a violation.
-     - Not built yet (characterisation), on the pending list.
+     - ``make lib`` writes ``min_period`` on CLK of ``mesa_clk__div2_1`` at tt and ss. ``tests/test_min_period.py`` runs its own ngspice deck on the extracted netlist at tt, where the cell divides at 1.05 times that period and does not at 0.9 times, and OpenSTA reports a violation for a clock 3 % shorter and none for one 3 % longer. The divide-by-3 cell is not built yet.
    * - 3
      - Energy from VPWR alone makes load moved onto the input pin look like a saving. A div2 at 30 fJ with a 7 fF CLK pin reports 0.75 against a kit divider at 40 fJ with a 2 fF pin, where the full ratio is 52.7 over 46.5 fJ, or 1.13.
      - major

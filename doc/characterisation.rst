@@ -1,0 +1,121 @@
+Characterisation
+================
+
+``make lib`` characterises every cell of mesa_clk at both corners of the specification and writes one Liberty file per corner. It simulates the netlists that ``signoff extract`` writes, with the kit's combined device models, so the Liberty and the sign-off's own simulations see the same parasitics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Models
+     - Supply
+     - Temperature
+     - Liberty file
+   * - tt
+     - tt, typical resistors and capacitors
+     - 1.80 V
+     - 25 C
+     - ``build/lib/tt/mesa_clk__tt_025C_1v80.lib``
+   * - ss
+     - ss, high resistors and capacitors
+     - 1.60 V
+     - 100 C
+     - ``build/lib/ss/mesa_clk__ss_100C_1v60.lib``
+
+Copies of both files are committed in ``cells/lib/``, and the sign-off's ``rebuilt`` check compares them with the files just built. ``make specify`` writes the ``specify`` blocks of the Verilog models from the tt file, at each table's centre.
+
+How it runs
+-----------
+
+The characteriser (``src/mesa_clk/characterise/``) splits each cell's work into parts. Each part is one ngspice process in pipe mode, with its own folder under ``build/char/CORNER/CELL/PART``, one thread and a fixed seed. The process reads the models once and then runs every transient of its part, changing the input waveforms and the load with ``alter`` between runs. Each transient starts from a stored state given by ``.ic`` on the cell's storage nodes, which ``alterparam`` and ``reset`` change between runs, so no run needs a lead-in of clock edges. A process pool sized to the cores that ``make lib`` may use runs the parts, the mux's first.
+
+The largest time step is 10 ps, halved while any input edge is faster than 35 ps and doubled at the two heaviest loads, whose output edges last hundreds of picoseconds. At the fastest slew and lightest load of the delay cell, 10 ps moved the delay by 1.09 ps against a 1 ps step and 5 ps by 0.32 ps, which is why the step is halved there (``tests/test_characterise_run.py`` holds it to 1 ps). At the table centre of the mux, whose edges are faster than those where it is used, 20 ps moved no delay by more than 0.7 ps and no slew by more than 1.7 ps against a 1 ps step. Constraint and pulse-width searches use a 20 ps step, against the 5 % push-out of delays of 370 ps and more that they resolve.
+
+Definitions
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - Delay
+     - From the input's 50 % crossing to the output's 50 % crossing
+   * - Slew
+     - 20 % to 80 % of the swing, with ``slew_derate_from_library`` 1
+   * - Input edge
+     - A straight ramp that lasts the slew divided by 0.6 from rail to rail, centred on its 50 % time. The Liberty header states it as the driver waveform ``ramp``.
+   * - Delay and slew tables
+     - Five input slews (0.01, 0.035, 0.1225, 0.43 and 1.5 ns) by five loads (0.5, 2.0, 8.8, 25 and 60 fF), so that the centre is the hd drive-1 centre of 0.1225 ns and 8.8 fF. The last load is each output's ``max_capacitance``. The kit's drive-1 tables go on to 166 fF, but the mux's X already rises in about 1.7 ns at 60 fF at tt, past the library's 1.5 ns slew limit.
+   * - Side states
+     - An arc of the mux holds the slower of its side states at every point: A1 low and high for A0 to X, A0 low and high for A1 to X, and a clear through either side for RESET_B to X
+   * - Setup, recovery
+     - The data edge is moved towards the clock edge until the delay of the stage that takes it is 5 % above its nominal value, measured with the data long settled (Section 3.3.2 of "Design enablement for near/sub-threshold operation and voltage stacking"). For the divider that stage is Q; for the mux it is the first synchroniser stage (``q01`` or ``q11``), because X does not show a new request until two falling edges later.
+   * - Hold, removal
+     - The data edge after the clock edge is moved towards it until the stage that must keep its value moves by a tenth of the swing
+   * - Constraint tables
+     - Three by three, the clock's slew by the data's, at 0.01, 0.5 and 1.5 ns, with 8.8 fF on the output
+   * - Minimum pulse width
+     - The shortest pulse after which the cell's output (the divider's Q, the mux's X for RESET_B) moves with at most 5 % push-out and ends at its rail, no shorter than the pulse's own edges. For a clock of the mux it is the pulse whose falling edge enables its side, judged on the enable (``en0b`` or ``en1b``), which X needs and which settles after the first stage.
+   * - Minimum period
+     - The shortest CLK period, 50 % duty, at 0.1225 ns slew and 8.8 fF, at which Q comes within a tenth of the swing of each rail in every one of eight cycles, before the next edge can move it
+   * - Internal energy
+     - Energy from VPWR and VPB over the event, less leakage over the same time, and less the load's CV² on a rising output. An input pin's own energy is taken from edges that move no output.
+   * - Pin capacitance
+     - The charge that the input source delivers over its edge, over the swing, at the centre slew and the lightest load
+   * - Leakage
+     - Power from VPWR and VPB at the end of a 200 ns run in 1 ns steps with Gear integration and the inputs held, in each state listed in the Liberty
+
+Each search is a bracketed secant search (ITP steps, which never take more steps than bisection) capped at eight steps inside its bracket. Its resolution is 5 ps at tt and 10 ps at ss, or 1 % of the edges' ramps where that is more, and it may end early once the working end lies within a fifth of its limit. It returns the end of the bracket at which the cell was seen to work. A search starts from its neighbour's value with a bracket of 15 % or 60 ps either side, widened by a third of the change in the ramps. Where that bracket misses, the search goes on from its nearer end to the edge of the wide bracket (-0.2 to 0.4 ns at tt, twice that at ss, widened by half the ramps). A curve that never crosses its limit fails the run.
+
+Models
+------
+
+``mesa_clk__div2_1`` is an ``ff`` group that toggles (``next_state : "IQ_N"``) with ``clear : "!RESET_B"``. ``mesa_clk__mux2_1`` is a ``statetable`` over the nodes ``q01``, ``en0b``, ``q11``, ``en1b`` and ``hs`` of its Verilog model, generated by ``src/mesa_clk/characterise/statetable.py``, with X as ``state_function : "(A0 & !en0b) | (A1 & !en1b)"``. The tap cell has its area and supply pins only.
+
+Point budget
+------------
+
+The table gives the transients of each part at their caps: every search at its full eight steps, its two bracket ends and one more end where the neighbour's bracket misses, and a pulse search with its shortest and doubled longest pulse. The mux's constraint tables are three by three. At five by five they would be about 2,400 transients a corner with eight steps each, over 20 minutes in one process at the mux's cost of about one second a transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Part
+     - Contents
+     - Transients at the caps, each corner
+   * - delay_1
+     - tables
+     - A to X, 25 points, two leakage states
+     - 28
+   * - div2_1
+     - tables
+     - CLK to Q and RESET_B to Q, 25 points, six leakage states
+     - 32
+   * - div2_1
+     - reset
+     - recovery and removal of RESET_B, 3 by 3 each
+     - 201
+   * - div2_1
+     - pulses
+     - high and low CLK, low RESET_B, 3 slews each; minimum period
+     - 138
+   * - mux2_1
+     - tables
+     - A0 and A1 to X and RESET_B to X, 25 points with two runs each, 16 leakage states
+     - 67
+   * - mux2_1
+     - select
+     - setup and hold of S against A0 and A1, 3 by 3 each
+     - 402
+   * - mux2_1
+     - reset
+     - recovery and removal of RESET_B against A0 and A1, 3 by 3 each
+     - 402
+   * - mux2_1
+     - pulses
+     - high and low A0 and A1, low RESET_B, 3 slews each
+     - 210
+
+That is 16 ngspice processes and at most 1,480 transients a corner. ``tests/test_characterise_run.py`` checks that the last ``make lib`` started exactly one process for each part of this plan, from the launch count that each part records in ``build/char/launches.json``.

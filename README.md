@@ -9,7 +9,9 @@ The kit is proven on mesa_clk, a library of double-height clock cells that sit i
 | Command | What it does |
 | --- | --- |
 | `make all` | Creates `.venv`, installs the pinned packages, builds the GDS and LEF of every mesa_clk cell under `build/`, and audits sky130_fd_sc_hd into `build/audit/sky130_fd_sc_hd/`. |
-| `make test` | The same set-up and build, then pytest, the audits of sky130_fd_sc_hd and mesa_clk, `signoff extract` and `signoff run signoff/mesa_clk.toml`. `.ci/run` calls it. |
+| `make test` | The same set-up and build, then `signoff extract`, `make lib`, pytest, the audits of sky130_fd_sc_hd and mesa_clk, and `signoff run signoff/mesa_clk.toml`. `.ci/run` calls it. |
+
+`make lib` characterises every cell at tt and ss on the extracted netlists and writes `build/lib/tt/mesa_clk__tt_025C_1v80.lib` and `build/lib/ss/mesa_clk__ss_100C_1v60.lib`, with copies committed in `cells/lib/` (`doc/characterisation.rst`). `make specify` writes the `specify` blocks of the Verilog models from the tt Liberty.
 
 `make sweep` and `make sweep-div2` repeat the schematic sweeps of the delay cell and the divide-by-2 cell (`doc/studies.rst`).
 
@@ -19,7 +21,7 @@ The kit is proven on mesa_clk, a library of double-height clock cells that sit i
 
 `signoff` is a tool that this project needs and does not contain. It judges the library: DRC, LVS, extraction, LEF, abutment, originality, the specification's rows and goals. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed, with its reason, in `signoff/pending`, which `signoff run` and CI print.
 
-The build also needs the SKY130 kit under `$PDK_ROOT` (sky130A), Magic, Netgen, KLayout, ngspice and Python 3.11. `.ci/run` installs the Debian package of any of the EDA tools that is missing.
+The build also needs the SKY130 kit under `$PDK_ROOT` (sky130A), Magic, Netgen, KLayout, ngspice, Icarus Verilog, Yosys, OpenSTA (`sta`) and Python 3.11. `.ci/run` installs the Debian package of any of these tools that is missing, except OpenSTA, which comes with the machine like `signoff`.
 
 gdsfactory is pinned to 9.45.0, the newest release served for Python 3.11 (9.51.0 needs Python 3.12). Every package is pinned in `requirements.txt`.
 
@@ -32,7 +34,7 @@ gdsfactory is pinned to 9.45.0, the newest release served for Python 3.11 (9.51.
 | `mesa_clk__mux2_1` | Glitch-free 2:1 clock mux, S selects A0 or A1, RESET_B low holds X low | drawn on 60 columns, drc, lvs, lef and abutment clean; glitch row met at tt and ss; area goal unmet at 1.250 of the kit's circuit (`doc/cells.rst`) |
 | `mesa_clk__tap_1` | Double-height well tap, n-tap to VPWR, p-taps to VGND in both outer bands | drawn and clean |
 
-The other cells of the specification (the mux's drives 2 and 4, the second divide-by-2 drive, the divide-by-3 and the second delay drive), the characteriser and Liberty, the audit kit's wells, abutment and pin access families, the studies and the routed block are not built yet. Each has a row in `signoff/pending`. The audit's grid and LEF-against-GDS families are built, and mesa_clk audits with no error finding.
+Every cell has Liberty at tt and ss from `make lib`, and a Verilog model whose `specify` block comes from the tt Liberty. The other cells of the specification (the mux's drives 2 and 4, the second divide-by-2 drive, the divide-by-3 and the second delay drive), the audit kit's wells, abutment and pin access families, the studies and the routed block are not built yet. Each has a row in `signoff/pending`. The audit's grid and LEF-against-GDS families are built, and mesa_clk audits with no error finding.
 
 ## Layout of the repository
 
@@ -43,8 +45,9 @@ The other cells of the specification (the mux's drives 2 and 4, the second divid
 | `audit/` | One TOML file per audited library |
 | `src/mesa_clk/layout/` | Double-height row template, MOS stacks and contacts, one generator per cell |
 | `src/mesa_clk/views/` | Pins from the schematic and Verilog model, LEF by Magic (`scripts/lef.tcl`) |
-| `src/mesa_clk/studies/` | The schematic sweeps of the delay and divide-by-2 cells |
-| `cells/` | Schematics, Verilog models, committed LEF and the site `mesa_clk_site` |
+| `src/mesa_clk/studies/` | The schematic sweeps of the delay and divide-by-2 cells, and the project's ngspice runner |
+| `src/mesa_clk/characterise/` | The characteriser, its Liberty writer, the mux's statetable and the Verilog `specify` generator |
+| `cells/` | Schematics, Verilog models, committed LEF and Liberty, and the site `mesa_clk_site` |
 | `benches/` | SPICE benches that `signoff` runs for the specification's rows, the duty bench's crossing script, and the audit's timing script |
 | `tests/` | pytest, with planted faults and other written inputs in `tests/cases/` |
 | `signoff/` | `mesa_clk.toml`, the locked `mesa_clk.limits.toml` and `pending` |
