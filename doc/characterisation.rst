@@ -66,7 +66,7 @@ Definitions
    * - Leakage
      - Power from VPWR and VPB at the end of a 200 ns run in 1 ns steps with Gear integration and the inputs held, in each state listed in the Liberty
 
-Each search is a bracketed secant search (ITP steps, which never take more steps than bisection) capped at eight steps inside its bracket. Its resolution is 5 ps at tt and 10 ps at ss, or 1 % of the edges' ramps where that is more, and it may end early once the working end lies within a fifth of its limit. It returns the end of the bracket at which the cell was seen to work. A search starts from its neighbour's value with a bracket of 15 % or 60 ps either side, widened by a third of the change in the ramps. Where that bracket misses, the search goes on from its nearer end to the edge of the wide bracket (-0.2 to 0.4 ns at tt, twice that at ss, widened by half the ramps). A curve that never crosses its limit fails the run.
+Each search is a bracketed secant search (ITP steps, which never take more steps than bisection) capped at eight steps inside its bracket. Its resolution is 8 ps at tt and 16 ps at ss, or 1 % of the edges' ramps where that is more, and it may end early once the working end lies within half of its limit (a push-out between 2.5 and 5 %, say). It returns the end of the bracket at which the cell was seen to work. A point of a constraint table with neighbours along both axes starts from their sum less their corner, with a bracket of 5 % or 25 ps either side, because the two slews move these constraints almost additively. Other points start from one neighbour's value with 15 % or 60 ps either side, widened by a third of the change in the ramps, and a pulse width starts from the one at the previous slew. Where that bracket misses, the search goes on from its nearer end to the edge of the wide bracket. The wide bracket reaches 0.2 ns (0.4 ns at ss) on one side of the clock edge and twice the nominal delay of the stage that takes the data, or 0.4 ns (0.8 ns at ss) if more, on the other, each widened by half the ramps. A setup or recovery lies mostly before the edge and a hold or removal mostly after it. A curve that never crosses its limit fails the run.
 
 Models
 ------
@@ -119,3 +119,31 @@ The table gives the transients of each part at their caps: every search at its f
      - 210
 
 That is 16 ngspice processes and at most 1,480 transients a corner. ``tests/test_characterise_run.py`` checks that the last ``make lib`` started exactly one process for each part of this plan, from the launch count that each part records in ``build/char/launches.json``.
+
+Figures
+-------
+
+The Liberty files committed with ``1f90460`` were written by ``make lib`` on the characteriser of ``f8b7a5f``, which ran 1,512 transients in 16 processes. The table compares the table centres (0.1225 ns, 8.8 fF) with the kit's at the same slew and load, interpolated in its tables. The kit has no ``clkmux2_1`` in sky130_fd_sc_hd, so its ``mux2_1`` stands in for the mux.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - tt, rise / fall (ps)
+     - ss, rise / fall (ps)
+   * - ``mesa_clk__div2_1`` CLK to Q
+     - 543.0 / 332.5
+     - 884.1 / 554.4
+   * - ``sky130_fd_sc_hd__dfrbp_1`` CLK to Q
+     - 418.8 / 469.9
+     - 795.4 / 942.2
+   * - ``mesa_clk__mux2_1`` A0 to X
+     - 346.3 / 364.6
+     - 516.9 / 576.0
+   * - ``sky130_fd_sc_hd__mux2_1`` A0 to X
+     - 181.9 / 346.5
+     - 314.6 / 727.1
+
+The minimum period of ``mesa_clk__div2_1`` is 0.558 ns at tt and 0.959 ns at ss. ``tests/test_min_period.py`` found the cell dividing at 1.05 times the tt figure and missing edges at 0.9 times it, with its own deck. Scratch runs of the same deck, which are not part of the test, put its limit between 0.546 and 0.548 ns, 2 % below the Liberty figure.
+
+The sign-off tool simulates the mux's delays, slews, capacitances, energies, leakage and the low pulses of its clocks again, but no input sequence shows it the select and reset constraints or the high clock pulses, because X does not change with them. ``tests/test_mux_constraints.py`` checks the setup, hold, recovery and removal against A0 at the first table point with decks of its own and a 2 ps step.

@@ -1,7 +1,29 @@
 CI timing
 =========
 
-``.ci/run`` installs any missing EDA tool from Debian's packages, then runs ``make test``: the GDS and LEF build, pytest, the audits of sky130_fd_sc_hd and mesa_clk, ``signoff extract`` and ``signoff run signoff/mesa_clk.toml``. Its budget is 45 minutes on two cores, well inside CI's own limit.
+``.ci/run`` installs any missing EDA tool from Debian's packages, then runs ``make test``: the GDS and LEF build, ``signoff extract``, ``make lib``, pytest, the audits of sky130_fd_sc_hd and mesa_clk, and ``signoff run signoff/mesa_clk.toml``. Its budget is 45 minutes on two cores, well inside CI's own limit.
+
+With the characteriser, ``.ci/run`` of commit ``1f90460``, in a fresh clone with an empty ``HOME`` under ``taskset -c 0,1``, passed with ``make test`` taking 1,576 s and ``signoff run`` ending in SIGNOFF OPEN. The steps took the times below, read from the clone's file times and logs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Time (s)
+   * - Virtual environment and pinned packages
+     - 138
+   * - GDS, LEF and extraction of the four cells
+     - 53
+   * - ``make lib``, 16 ngspice processes two at a time, 1,512 transients
+     - 501
+   * - pytest, 456 tests and one listed miss
+     - 219
+   * - Audits of sky130_fd_sc_hd and mesa_clk
+     - 17
+   * - ``signoff run``, of which ``arcs`` 564 s and ``logic`` 307 s run side by side
+     - 648
+
+``make lib`` stays under its 15 minute limit on two cores with about 6 minutes to spare. The mux's parts take most of it. In that run its tables took 163 s at tt and 198 s at ss, its reset constraints 99 and 163 s, its select constraints 90 and 143 s and its pulse widths 29 and 47 s, against at most 21 s for each part of the other cells.
 
 ``.ci/run`` of commit ``bfe2ec6``, in a fresh clone with an empty ``HOME`` under ``taskset -c 0,1``, passed with ``make test`` taking 178 s. With the divide-by-2 cell, ``.ci/run`` of commit ``747caab`` passed the same way in 226 s, of which ``make test`` took 225 s (pytest 18.9 s for 243 tests). With the clock mux and its glitch bench, ``.ci/run`` of commit ``7ff2492`` passed the same way in 401 s, of which ``make test`` took 400 s (pytest 64.2 s for 371 tests and one listed miss).
 
@@ -45,4 +67,4 @@ Each planted fault copies the project, applies its patch and runs the audit of m
 
 Loading the kit's models dominates every ngspice run. On the same machine one ngspice process that reads ``libs.tech/combined/sky130.lib.spice`` at tt and solves the operating point of one nfet took 6.5, 5.7 and 5.2 s in three runs on one core (``taskset -c 0``). The delay sweep therefore runs all points of a corner in one ngspice process, changing sizes with ``alterparam``.
 
-The characterisation, the studies, the block and the other audit families are not built yet. Their steps will be timed the same way when they join CI, and the budget is checked against the sum.
+The studies, the block and the other audit families are not built yet. Their steps will be timed the same way when they join CI, and the budget is checked against the sum.

@@ -29,10 +29,10 @@ gdsfactory is pinned to 9.45.0, the newest release served for Python 3.11 (9.51.
 
 | Cell | Function | State |
 | --- | --- | --- |
-| `mesa_clk__delay_1` | Non-inverting delay, 0.45 to 0.60 ns at the typical corner | drawn, drc, lvs, lef and abutment clean; delay rows met |
-| `mesa_clk__div2_1` | Divide-by-2, Q toggles on the rising edge of CLK, RESET_B low clears Q | drawn on nine columns, drc, lvs, lef and abutment clean; duty row met at tt and ss (`doc/div2.rst`) |
-| `mesa_clk__mux2_1` | Glitch-free 2:1 clock mux, S selects A0 or A1, RESET_B low holds X low | drawn on 60 columns, drc, lvs, lef and abutment clean; glitch row met at tt and ss; area goal unmet at 1.250 of the kit's circuit (`doc/cells.rst`) |
-| `mesa_clk__tap_1` | Double-height well tap, n-tap to VPWR, p-taps to VGND in both outer bands | drawn and clean |
+| `mesa_clk__delay_1` | Non-inverting delay, 0.45 to 0.60 ns at the typical corner | drawn, drc, lvs, lef and abutment clean; delay rows met; Liberty at tt and ss, logic and arcs met |
+| `mesa_clk__div2_1` | Divide-by-2, Q toggles on the rising edge of CLK, RESET_B low clears Q | drawn on nine columns, drc, lvs, lef and abutment clean; duty row met at tt and ss (`doc/div2.rst`); Liberty with `min_period` at tt and ss, logic and arcs met |
+| `mesa_clk__mux2_1` | Glitch-free 2:1 clock mux, S selects A0 or A1, RESET_B low holds X low | drawn on 60 columns, drc, lvs, lef and abutment clean; glitch row met at tt and ss; Liberty with a statetable at tt and ss, logic and arcs met; area goal unmet at 1.250 of the kit's circuit (`doc/cells.rst`) |
+| `mesa_clk__tap_1` | Double-height well tap, n-tap to VPWR, p-taps to VGND in both outer bands | drawn and clean; in the Liberty with its area and supply pins |
 
 Every cell has Liberty at tt and ss from `make lib`, and a Verilog model whose `specify` block comes from the tt Liberty. The other cells of the specification (the mux's drives 2 and 4, the second divide-by-2 drive, the divide-by-3 and the second delay drive), the audit kit's wells, abutment and pin access families, the studies and the routed block are not built yet. Each has a row in `signoff/pending`. The audit's grid and LEF-against-GDS families are built, and mesa_clk audits with no error finding.
 
