@@ -178,6 +178,16 @@ def cell(writer: Writer, name: str, model: dict):
     writer.close()
 
 
+def tables_group(writer: Writer, kind: str, lines: list[str], tables: dict, template: str, scale: float):
+    """A timing or internal_power group: its attribute lines, then one table per entry."""
+    writer.open(f"{kind} ()")
+    for line in lines:
+        writer.line(line)
+    for name, values in tables.items():
+        writer.table(name, template, values, scale)
+    writer.close()
+
+
 def input_pin(writer: Writer, pin: str, model: dict, results: dict):
     writer.open(f"pin ({pin})")
     writer.line("direction : input;")
@@ -196,18 +206,11 @@ def input_pin(writer: Writer, pin: str, model: dict, results: dict):
         writer.line(f"min_period : {period / NS:.6g};")
     for entry in results.get("power", []):
         if entry["pin"] == pin and "related" not in entry:
-            writer.open("internal_power ()")
-            for kind, values in entry["tables"].items():
-                writer.table(kind, "energy_5", values, PJ)
-            writer.close()
+            tables_group(writer, "internal_power", [], entry["tables"], "energy_5", PJ)
     for entry in results.get("constraints", []):
         if entry["pin"] == pin:
-            writer.open("timing ()")
-            writer.line(f"related_pin : {entry['related']};")
-            writer.line(f"timing_type : {entry['type']};")
-            for kind, values in entry["tables"].items():
-                writer.table(kind, "constraint_3x3", values, NS)
-            writer.close()
+            lines = [f"related_pin : {entry['related']};", f"timing_type : {entry['type']};"]
+            tables_group(writer, "timing", lines, entry["tables"], "constraint_3x3", NS)
     pulses = [entry for entry in results.get("pulses", []) if entry["pin"] == pin]
     if pulses:
         writer.open("timing ()")
@@ -230,20 +233,11 @@ def output_pin(writer: Writer, pin: str, model: dict, results: dict):
     writer.line("related_ground_pin : VGND;")
     for entry in results.get("power", []):
         if entry["pin"] == pin and "related" in entry:
-            writer.open("internal_power ()")
-            writer.line(f"related_pin : {entry['related']};")
-            for kind, values in entry["tables"].items():
-                writer.table(kind, "energy_5x5", values, PJ)
-            writer.close()
+            tables_group(writer, "internal_power", [f"related_pin : {entry['related']};"], entry["tables"], "energy_5x5", PJ)
     for entry in results.get("arcs", []):
         if entry["pin"] == pin:
-            writer.open("timing ()")
-            writer.line(f"related_pin : {entry['related']};")
-            writer.line(f"timing_type : {entry['type']};")
-            writer.line(f"timing_sense : {entry['sense']};")
-            for kind, values in entry["tables"].items():
-                writer.table(kind, "delay_5x5", values, NS)
-            writer.close()
+            lines = [f"related_pin : {entry['related']};", f"timing_type : {entry['type']};", f"timing_sense : {entry['sense']};"]
+            tables_group(writer, "timing", lines, entry["tables"], "delay_5x5", NS)
     writer.close()
 
 
