@@ -14,7 +14,7 @@ LEAD = 50e-12  # quiet time before the first ramp
 RESOLUTION = 8e-12  # s, constraint and pulse searches, at tt; twice that at ss
 RETRIES = 2  # longer windows tried when an output has not settled
 NEAR = 0.5  # a search may end once the working end is within this share of its limit
-SEARCH_STEP = 20e-12  # s, largest time step of constraint and pulse runs, a tenth of their resolution in delay
+SEARCH_STEP = 20e-12  # s, largest time step of constraint and pulse runs, whose delays are 370 ps and longer
 WINDOW = 1.6  # nominal delays given to a node to settle after the later edge of a search run
 WIDE, NARROW = (0.15, 60e-12), (0.05, 25e-12)  # half brackets about a neighbour's value and about a prediction: share, least
 
@@ -57,9 +57,8 @@ class Recipe:
 
     def edge(self, waves: Waves, timeline: Timeline, at: int, pin: str, level: int, until: float) -> Edge:
         """The output edge that input edge number at makes, which must settle by time until."""
-        _, middle, slew, _ = timeline.edges[at]
-        start = middle - slew * RAMP_PER_SLEW / 2
-        time, width = output_edge(waves, pin, self.vdd, level, start)
+        middle = timeline.edges[at][1]
+        time, width = output_edge(waves, pin, self.vdd, level, self.ramp_start(timeline, at))
         if not np.isfinite(time) or time > until or not np.isfinite(width) or not settled(waves, pin, self.vdd, level, until):
             raise Unsettled(f"{pin} did not settle {'high' if level else 'low'} after edge {at} ({timeline.edges[at][0]})")
         return Edge(time - middle, width)
