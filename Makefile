@@ -13,8 +13,10 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LAYOUT_SOURCES := $(wildcard src/mesa_audit/tech/*.py src/mesa_clk/layout/*.py)
 CHAR_SOURCES := $(wildcard src/mesa_clk/characterise/*.py) src/mesa_clk/studies/spice.py
 LIBS := build/lib/tt/mesa_clk__tt_025C_1v80.lib build/lib/ss/mesa_clk__ss_100C_1v60.lib
+BLOCK := build/block/6_final.odb build/block/6_final.gds
+BLOCK_RESULTS := build/block/work/results/sky130hd/mesa_clk_block/base
 
-.PHONY: all venv gds lef extract lib specify audit audit-mesa_clk sweep sweep-div2 signoff test clean
+.PHONY: all venv gds lef extract lib specify block block-picture audit audit-mesa_clk sweep sweep-div2 signoff test clean
 
 all: venv gds lef audit
 
@@ -52,6 +54,24 @@ $(LIBS) &: $(EXTRACTED) $(CHAR_SOURCES) $(wildcard cells/lef/mesa_clk__*.lef)
 specify: build/lib/tt/mesa_clk__tt_025C_1v80.lib
 	$(PY) -m mesa_clk.characterise.specify $<
 
+block: $(BLOCK)
+
+# The clock block of block/, from Verilog to GDS by OpenROAD-flow-scripts in FLOW_HOME, run afresh in
+# build/block/work; the routed odb and GDS are left in build/block/ for signoff's routed check.
+$(BLOCK) &: $(wildcard block/*.v block/*.sdc block/*.mk block/*.tcl) cells/tap.toml cells/lef/mesa_clk_site.lef \
+		$(GDS) $(LEF) build/lib/tt/mesa_clk__tt_025C_1v80.lib
+	@test -n "$(FLOW_HOME)" -a -f "$(FLOW_HOME)/Makefile" || { echo "make block: FLOW_HOME must name OpenROAD-flow-scripts" >&2; exit 2; }
+	rm -rf build/block
+	mkdir -p build/block
+	$(MAKE) -C build/block -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+		MESA_ROOT=$(CURDIR) MESA_CELLS="$(CELLS)" WORK_HOME=$(CURDIR)/build/block/work
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds build/block/
+
+# Renders the routed block to doc/block.png, which is committed with this generator (block/picture.py).
+block-picture: build/block/6_final.gds
+	klayout -zz -r block/picture.py -rd gds=build/block/6_final.gds -rd lyp=$(FLOW_HOME)/platforms/sky130hd/sky130hd.lyp \
+		-rd out=doc/block.png
+
 # Another library's findings are reported, not failed on; only an input the audit can't read (exit 2) stops the build.
 audit: venv
 	$(PY) -m mesa_audit check --library audit/$(AUDIT_LIBRARY).toml || [ $$? -eq 1 ]
@@ -65,10 +85,10 @@ sweep: venv
 sweep-div2: venv
 	$(PY) -m mesa_clk.studies.div2_sweep
 
-signoff: gds lef extract lib
+signoff: gds lef extract lib block
 	signoff run $(CONFIG)
 
-test: venv gds lef extract lib
+test: venv gds lef extract lib block
 	$(PY) -m pytest
 	$(MAKE) audit audit-mesa_clk
 	$(MAKE) signoff
