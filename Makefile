@@ -13,7 +13,7 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LAYOUT_SOURCES := $(wildcard src/mesa_audit/tech/*.py src/mesa_clk/layout/*.py)
 CHAR_SOURCES := $(wildcard src/mesa_clk/characterise/*.py) src/mesa_clk/studies/spice.py
 LIBS := build/lib/tt/mesa_clk__tt_025C_1v80.lib build/lib/ss/mesa_clk__ss_100C_1v60.lib
-BLOCK := build/block/6_final.odb build/block/6_final.gds
+BLOCK := build/block/6_final.odb build/block/6_final.gds build/block/6_final.v
 BLOCK_RESULTS := build/block/work/results/sky130hd/mesa_clk_block/base
 
 .PHONY: all venv gds lef extract lib specify block block-picture audit audit-mesa_clk sweep sweep-div2 signoff test clean
@@ -65,7 +65,7 @@ $(BLOCK) &: $(wildcard block/*.v block/*.sdc block/*.mk block/*.tcl) cells/tap.t
 	mkdir -p build/block
 	$(MAKE) -C build/block -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
 		MESA_ROOT=$(CURDIR) MESA_CELLS="$(CELLS)" WORK_HOME=$(CURDIR)/build/block/work
-	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds build/block/
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v build/block/
 
 # Renders the routed block to doc/block.png, which is committed with this generator (block/picture.py).
 block-picture: build/block/6_final.gds

@@ -1,9 +1,9 @@
 CI timing
 =========
 
-``.ci/run`` installs any missing EDA tool from Debian's packages, then runs ``make test``: the GDS and LEF build, ``signoff extract``, ``make lib``, pytest, the audits of sky130_fd_sc_hd and mesa_clk, and ``signoff run signoff/mesa_clk.toml``. Its budget is 45 minutes on two cores, well inside CI's own limit.
+``.ci/run`` installs any missing EDA tool from Debian's packages, then runs ``make test``: the GDS and LEF build, ``signoff extract``, ``make lib``, ``make block``, pytest, the audits of sky130_fd_sc_hd and mesa_clk, and ``signoff run signoff/mesa_clk.toml``. Its budget is 45 minutes on two cores, well inside CI's own limit.
 
-With the characteriser, ``.ci/run`` of commit ``1f90460``, in a fresh clone with an empty ``HOME`` under ``taskset -c 0,1``, passed with ``make test`` taking 1,576 s and ``signoff run`` ending in SIGNOFF OPEN. The steps took the times below, read from the clone's file times and logs.
+With the clock block, ``.ci/run`` of commit ``d37ab0b``, in a fresh clone with an empty ``HOME`` under ``taskset -c 0,1``, passed with ``make test`` taking 1,985 s and ``signoff run`` ending in SIGNOFF OPEN, with ``routed`` passing. The steps took the times below, read from the clone's file times and logs.
 
 .. list-table::
    :header-rows: 1
@@ -11,17 +11,23 @@ With the characteriser, ``.ci/run`` of commit ``1f90460``, in a fresh clone with
    * - Step
      - Time (s)
    * - Virtual environment and pinned packages
-     - 138
+     - 141
    * - GDS, LEF and extraction of the four cells
-     - 53
+     - 49
    * - ``make lib``, 16 ngspice processes two at a time, 1,512 transients
-     - 501
-   * - pytest, 456 tests and one listed miss
-     - 219
+     - 559
+   * - ``make block``, OpenROAD-flow-scripts from Verilog to GDS (the flow's own steps 104 s)
+     - 136
+   * - pytest, 492 tests and two listed misses
+     - 276
    * - Audits of sky130_fd_sc_hd and mesa_clk
-     - 17
-   * - ``signoff run``, of which ``arcs`` 564 s and ``logic`` 307 s run side by side
-     - 648
+     - 18
+   * - ``signoff run``, of which ``arcs`` 681 s, ``logic`` 370 s, ``spec`` 368 s, ``routed`` 281 s and ``abutment`` 279 s run side by side
+     - 806
+
+``make block`` took 121 s on 8 cores for the same commit's block files. Its longest steps on two cores were detailed routing (39 s), global routing (33 s) and clock tree synthesis (12 s).
+
+With the characteriser, ``.ci/run`` of commit ``1f90460`` passed the same way with ``make test`` taking 1,576 s: the virtual environment 138 s, GDS, LEF and extraction 53 s, ``make lib`` 501 s, pytest 219 s for 456 tests and one listed miss, the audits 17 s and ``signoff run`` 648 s.
 
 ``make lib`` stays under its 15 minute limit on two cores with about 6 minutes to spare. The mux's parts take most of it. In that run its tables took 163 s at tt and 198 s at ss, its reset constraints 99 and 163 s, its select constraints 90 and 143 s and its pulse widths 29 and 47 s, against at most 21 s for each part of the other cells.
 
@@ -67,4 +73,4 @@ Each planted fault copies the project, applies its patch and runs the audit of m
 
 Loading the kit's models dominates every ngspice run. On the same machine one ngspice process that reads ``libs.tech/combined/sky130.lib.spice`` at tt and solves the operating point of one nfet took 6.5, 5.7 and 5.2 s in three runs on one core (``taskset -c 0``). The delay sweep therefore runs all points of a corner in one ngspice process, changing sizes with ``alterparam``.
 
-The studies, the block and the other audit families are not built yet. Their steps will be timed the same way when they join CI, and the budget is checked against the sum.
+The studies and the other audit families are not built yet. Their steps will be timed the same way when they join CI, and the budget is checked against the sum.

@@ -71,7 +71,7 @@ The plan for mesa-audit and mesa_clk went through a design review before any des
      - Four minutes of characterisation on 8 cores take 16 on 2, and the plan's own estimates summed to 59 minutes.
      - major
      - The budget is 45 minutes on two cores, set from the time of every step under ``taskset -c 0,1`` and kept in ``doc/ci.rst``.
-     - The two-core timing table in ``doc/ci.rst``, for the steps built so far. Characterisation and the block join it as they are built (CI timing).
+     - The two-core timing table in ``doc/ci.rst``, for the steps built so far, characterisation and the block among them: ``make test`` took 1,985 s at commit ``d37ab0b``. The studies join it as they are built (CI timing).
 
 A review of the plan for the next five pieces of work, made after the first cells were signed off, added the rows below.
 
@@ -108,7 +108,7 @@ A review of the plan for the next five pieces of work, made after the first cell
      - Taps at 27.5 and 55.5 um in a 60 um row pass a test of one tap per pitch from both ends, yet leave diffusion 27 um from a tap.
      - major
      - The first tap within half a pitch of each row end and of each blockage, then at most one pitch apart.
-     - Not built yet (block, audit kit: wells), on the pending list.
+     - ``tests/test_block_taps.py`` runs the block's tap script in OpenROAD on row pairs of twelve widths, on four pairs of which one is split by a blockage, and on a pair with the mux fixed in it, and measures every site against 15 um to the nearest tap contact of its pair. Taps at 27.6 and 55.2 um in a 59.8 um row fail that measure (``doc/block.rst``). The audit's ``TAP.DISTANCE`` is not built yet (audit kit: wells), on the pending list.
 
 .. list-table:: Cases of the second design review
    :header-rows: 1

@@ -7,6 +7,7 @@ p-well bands, all tapped by the same double-height tap, so only the taps of the 
 the distances across the pair's 5.44 um height stay well under 15 um: the measure is along the row.
 """
 
+import os
 import re
 import shutil
 import subprocess
@@ -20,7 +21,6 @@ from mesa_audit.tech import LAYER, layer_tuple
 ROOT = Path(__file__).resolve().parent.parent
 TAP_LIB = ROOT / "block" / "tap_lib.tcl"
 TAP_FILE = ROOT / "cells" / "tap.toml"
-TECH_LEF = Path("/opt/orfs/flow/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef")
 SITE = 0.46
 PAIR = 5.44
 REACH = 15.0  # LU.2 and LU.3, from the centre of a tap contact
@@ -28,12 +28,13 @@ UNITS = 1000
 
 
 def tech_lef() -> Path:
-    import os
-
+    """The sky130hd platform's technology LEF; FLOW_HOME must name OpenROAD-flow-scripts, as for make block."""
     flow = os.environ.get("FLOW_HOME")
-    path = Path(flow) / "platforms/sky130hd/lef/sky130_fd_sc_hd.tlef" if flow else TECH_LEF
+    if not flow:
+        raise FileNotFoundError("FLOW_HOME is not set; it must name OpenROAD-flow-scripts")
+    path = Path(flow) / "platforms/sky130hd/lef/sky130_fd_sc_hd.tlef"
     if not path.is_file():
-        raise FileNotFoundError(f"no sky130hd technology LEF at {path}; FLOW_HOME must name OpenROAD-flow-scripts")
+        raise FileNotFoundError(f"no sky130hd technology LEF at {path}")
     return path
 
 
@@ -174,7 +175,14 @@ def test_taps_stand_against_a_cell_placed_before_them(tmp_path, built):
     assert unreached(rows, taps, contact_offsets(built)) == []
 
 
-def test_tap_origins_are_on_whole_sites_and_follow_the_row(tmp_path):
+def test_a_placed_cell_with_no_room_for_a_tap_beside_it_is_refused(tmp_path):
+    # The mux at the row's start leaves its left side with no tap, and its diffusion there 27 um from one.
+    status, output, taps = run_taps(tmp_path, [row("M", 130)], placed=[("u_mux", "mesa_clk__mux2_1", 0, 0)])
+    assert status != 0
+    assert "a gap of 0 sites beside a placed instance is too narrow for a tap" in output
+
+
+def test_tap_origins_are_on_whole_sites(tmp_path):
     status, output, taps = run_taps(tmp_path, [row("A", 90), row("B", 90)])
     assert status == 0, output
     for _, x in taps:
