@@ -25,7 +25,7 @@ proc mesa_block::keep {flag} {
   puts "mesa_block: do-not-touch $flag on $count mesa_clk instances"
 }
 
-# The mux is 60 columns wide and the gap between taps one pitch apart is 59 sites, so the placer
+# The mux is 64 columns wide and the gap between taps one pitch apart is 59 sites, so the placer
 # could never put it in a tapped row pair. It is placed, fixed, before tapping, in the middle pair
 # of rows; the tap script then puts a tap against each of its sides.
 proc mesa_block::place_fixed {name} {

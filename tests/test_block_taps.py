@@ -165,13 +165,13 @@ def test_several_pairs_and_one_split_by_a_blockage(tmp_path, built):
 
 
 def test_taps_stand_against_a_cell_placed_before_them(tmp_path, built):
-    # The block's case: the 60-column mux fixed in a 130-site pair, wider than the 59-site gap between taps.
+    # The block's case: the 64-column mux fixed in a 130-site pair, wider than the 59-site gap between taps.
     rows = [row("M", 130)]
     status, output, taps = run_taps(tmp_path, rows, placed=[("u_mux", "mesa_clk__mux2_1", 0, 35)])
     assert status == 0, output
     sites = sorted(round((x - 4.6) / SITE) for _, x in taps)
-    assert 34 in sites and 95 in sites, sites
-    assert not [site for site in sites if 35 <= site < 95]
+    assert 34 in sites and 99 in sites, sites
+    assert not [site for site in sites if 35 <= site < 99]
     assert unreached(rows, taps, contact_offsets(built)) == []
 
 

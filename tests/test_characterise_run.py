@@ -142,7 +142,8 @@ def test_mux_tables_take_the_slower_side_state(tmp_path, monkeypatch):
         assert low_rise >= high_rise and high_fall >= low_fall
         assert short["delay"]["rise"] == pytest.approx(both["delay"]["rise"], abs=0.5e-12)
         assert short["delay"]["fall"] == pytest.approx(both["delay"]["fall"], abs=0.5e-12)
-        # the clear follows other edges in the two runs, which leave other charges inside; 2.4 % apart at tt
+        # the clear follows other edges in the two runs, which leave other charges inside; both clear with a handover
+        # pending
         assert short["delay"]["clear"] == pytest.approx(both["delay"]["clear"], rel=0.03)
     finally:
         bench.close()

@@ -38,12 +38,7 @@ def test_clocks_have_two_access_points(built, clock):
     assert len(access_points(built[NAME], clock)) >= 2
 
 
-# Listed miss: RESET_B's gate contact carries the RESET_B row's own met1 landing, so no router landing fits on it.
-# The pin access family of the audit is to settle it.
-RESET_B_MISS = pytest.mark.xfail(strict=True, reason="listed miss: RESET_B's gate contact is under its own met1")
-
-
-@pytest.mark.parametrize("name", ["S", pytest.param("RESET_B", marks=RESET_B_MISS), "X"])
+@pytest.mark.parametrize("name", ["S", "RESET_B", "X"])
 def test_signals_have_an_access_point(built, name):
     assert len(access_points(built[NAME], name)) >= 1
 

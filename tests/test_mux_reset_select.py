@@ -41,7 +41,7 @@ A0_FALL = RELEASE + 65e-12
 A1_FALL = RELEASE + 657e-12
 OFFSETS = list(range(-300, 301, 25))  # ps from the release to the rise of S
 LOAD = "5f"
-STOP = 80e-9
+STOP = 100e-9
 
 # Cap the step at 20 ps, which leaves four samples on an 83 ps input ramp. On the extracted mux at
 # +100 ps this put every crossing of X and of the enables within 2.2 ps of a run capped at 5 ps at tt
@@ -457,7 +457,7 @@ def test_waveform_that_stops_early_fails(tmp_path, net):
     path = stand_in(tmp_path) / f"{tag(100)}_{net}.txt"
     points = [(moment, value) for moment, value in zip(*read_waveform(path)) if moment < 60e-9]
     write(path, points + [(60e-9, points[-1][1])])
-    with pytest.raises(WaveformError, match=r"runs from 0.000 ns to 60.000 ns, not over the whole run from 0 to 80.000 ns"):
+    with pytest.raises(WaveformError, match=r"runs from 0.000 ns to 60.000 ns, not over the whole run from 0 to 100.000 ns"):
         judge(tmp_path, 100, VDD)
 
 

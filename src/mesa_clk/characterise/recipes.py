@@ -36,6 +36,7 @@ class Recipe:
     outputs: list[str] = []
     nodes: list[str] = []
     slope = 25e-12 / 1e-15  # settling time per farad of load, s/F
+    data_path = 2  # the slowest data path that a constraint search allows for, in delays of the stage that takes it
 
     def __init__(self, bench: Bench, corner: str, progress=print):
         self.bench, self.corner, self.vdd, self.progress = bench, corner, bench.vdd, progress
@@ -154,10 +155,11 @@ class Recipe:
 
     def bracket(self, related: float, constrained: float, nominal: float = 0.0, ahead: bool = True) -> tuple[float, float]:
         """The bracket of a search that has no neighbour to start from, wide enough for both ramps and for a data
-        path twice as slow as the nominal delay of the stage that takes it. A setup or recovery (ahead) lies mostly
-        before the clock edge; a hold or removal, which the same slow path pushes the other way, mostly after it."""
+        path data_path times as slow as the nominal delay of the stage that takes it. A setup or recovery (ahead)
+        lies mostly before the clock edge; a hold or removal, which the same slow path pushes the other way, mostly
+        after it."""
         half = (related + constrained) * RAMP_PER_SLEW / 2
-        near, far = 0.2e-9 * self.scale + half, max(0.4e-9 * self.scale, 2 * nominal) + half
+        near, far = 0.2e-9 * self.scale + half, max(0.4e-9 * self.scale, self.data_path * nominal) + half
         return (-near, far) if ahead else (-far, near)
 
     def pulse_tables(self, cases: list[tuple[str, int]]) -> list[dict]:
@@ -452,8 +454,11 @@ class Mux(Recipe):
 
     inputs, outputs = ["A0", "A1", "S", "RESET_B"], ["X"]
     slope = 45e-12 / 1e-15
+    # S reaches a first stage through the held select, a request NAND and a wire across the cell. A probe on the
+    # extracted layout at tt gave 0.80 ns from S falling to d1b, 2.2 times the 0.37 ns of the first stage
+    data_path = 3
     nodes = ["q01", "s1_01", "m1_01", "m2_01", "en0b", "s1_02", "m1_02", "m2_02", "q11", "s1_11", "m1_11", "m2_11",
-             "en1b", "s1_12", "m1_12", "m2_12", "hs", "hsb"]
+             "en1b", "s1_12", "m1_12", "m2_12", "hs", "hsb", "ready", "readyb"]
     names = {"q01": "01", "en0b": "02", "q11": "11", "en1b": "12"}
 
     def state(self, side: int | None, hs: int, inputs: dict[str, int] | None = None, pending: bool = False) -> dict[str, float]:
@@ -466,10 +471,12 @@ class Mux(Recipe):
         if pending:
             levels["q11" if hs else "q01"] = 0
         data = {"q01": 1 - ((1 - hs) & levels["en1b"]), "en0b": levels["q01"], "q11": 1 - (hs & levels["en0b"]), "en1b": levels["q11"]}
-        found = {"hs": hs * self.vdd, "hsb": (1 - hs) * self.vdd}
+        # ready, the synchronisers' reset, follows RESET_B once the held select has settled
+        found = {"hs": hs * self.vdd, "hsb": (1 - hs) * self.vdd, "ready": inputs["RESET_B"] * self.vdd,
+                 "readyb": (1 - inputs["RESET_B"]) * self.vdd}
         for node, q in levels.items():
             # A master is open while its clock is high (m1 the inverse of its data) and otherwise holds what its
-            # slave shows. RESET_B low forces m2 high, and a closed master's keeper then pulls m1 low.
+            # slave shows. RESET_B low, through ready, forces m2 high, and a closed master's keeper then pulls m1 low.
             clock = inputs["A0"] if node in ("q01", "en0b") else inputs["A1"]
             m2 = data[node] if clock else q
             m1 = 1 - data[node] if clock else 1 - m2
@@ -524,17 +531,22 @@ class Mux(Recipe):
         """One transient on one enabled side: its clock through X and the clear of X. With quiet_edges, the clock
         runs with the other clock low and then high, and S, RESET_B and the other clock make edges that move no
         output, for their own energy. Without, the clock rises with the other clock low and falls with it high, and
-        the clear comes with it high: the slower side states at every point where both were measured."""
+        the clear comes with it high: the slower side states at every point where both were measured.
+
+        Every clear comes with a handover pending, S having left the side before the clock's last rise. The held
+        select is then closed, and RESET_B has to open it before ready's set nfets let go of readyb, which makes this
+        clear slower than one with the select open."""
         clock, other = ("A0", "A1") if side == 0 else ("A1", "A0")
         window, ramp = self.settle(load, attempt), slew * RAMP_PER_SLEW
         if quiet_edges:
             events = [(clock, 1), (clock, 0), (other, None), (clock, 1), (clock, 0), (other, None)]
-            events += [("S", None), ("S", None)] * (side == 0) + [(other, None), (clock, 1), ("RESET_B", 0)]
-            events += [("RESET_B", None), ("RESET_B", None)] * (side == 0)
-            rises, falls, clear = (0, 3), (1, 4), 10 if side == 0 else 8
+            # side 0 leaves its select moved by the first of its two edges of S, for their energy
+            events += [("S", None), ("S", None)] * (side == 0) + [(other, None)] + [("S", None)] * (side == 1)
+            events += [(clock, 1), ("RESET_B", 0)] + [("RESET_B", None), ("RESET_B", None)] * (side == 0)
+            rises, falls, clear = (0, 3), (1, 4), 10 if side == 0 else 9
         else:
-            events = [(clock, 1), (other, None), (clock, 0), (clock, 1), ("RESET_B", 0)]
-            rises, falls, clear = (0,), (2,), 4
+            events = [(clock, 1), (other, None), (clock, 0), ("S", None), (clock, 1), ("RESET_B", 0)]
+            rises, falls, clear = (0,), (2,), 5
         timeline = Timeline(self.vdd, {"A0": 0, "A1": 0, "S": side, "RESET_B": 1})
 
         # an edge that moves X gets the whole window, a quiet one half of it

@@ -16,7 +16,7 @@ SIZES = {"mesa_clk__mux2_1": {"wn_clk": 0.42, "wp_clk": 0.42, "wp_ti3": 0.42, "w
 # stage 2 with its reset end towards the select logic.
 FLOP_SPAN = 4.435      # a flip-flop with its reset pad past c4, its npc half of npc.2 inside the edge
 GAP = 0.5              # between the two stages of a side
-LOGIC = 8.615          # least width of the select logic between the sides, with S on an li1 track
+LOGIC = 10.7           # least width of the select logic between the sides
 REQUEST, RESET, CLOCK_TOP = CHANNEL
 CLOCK_ROW = 1.19       # the side's inverted clock to both clock inverters
 REQUEST_LOW = 1.87     # the request row inside the select logic
@@ -97,7 +97,7 @@ def side(cell, mirrored: bool, npc: list, size: dict, clock: str):
     wire(d, s2_x, at2(stage2.data[0]), DATA_MCON)
 
     # the request from the select logic over stage 2, down to stage 1's D; near stage 2's reset pad it runs
-    # lower, clear of the RESET_B row's landing, and over stage 2's D contact higher
+    # lower, clear of the ready row's landing, and over stage 2's D contact higher
     step = at2(columns()[0]["g5"])
     wire(d, request_x, step, REQUEST)
     wire(d, step, INNER, REQUEST_LOW)
@@ -108,13 +108,10 @@ def side(cell, mirrored: bool, npc: list, size: dict, clock: str):
     s2_line = stage2.s2_met1
     d.met1(at2(s2_line[0]), s2_line[1], INNER, s2_line[3])
 
-    # RESET_B along the channel row, down to both reset pads
+    # ready, the synchronisers' reset from the select logic, along the channel row down to both reset pads
     for stage, at in ((stage1, at1), (stage2, at2)):
         x = at((stage.reset[0] + stage.reset[2]) / 2)
-        # the riser reaches over the li1 track on its left where none crosses it, so that every piece of the
-        # RESET_B pin is on a track
-        left = x - HALF if on_track(d, x - HALF, x + HALF) else past_track(d, x - HALF, -1)
-        d.li(left, RESET - HALF - 0.03, x + HALF, stage.reset[3])
+        d.li(x - HALF, RESET - HALF - 0.03, x + HALF, stage.reset[3])
         d.landing(x, RESET)
     wire(d, at1((stage1.reset[0] + stage1.reset[2]) / 2), INNER, RESET)
     return stage1, first
