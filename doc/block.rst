@@ -33,7 +33,7 @@ The block's tap script (``block/tap.tcl`` over ``block/tap_lib.tcl``) replaces t
 
 A missing or garbled tap file stops the script with a message that names the file and line. It never falls back on a default.
 
-The mux is 60 columns wide, and taps one pitch apart leave a gap of 59 sites, so the placer could never put the mux in a tapped pair of rows. The block therefore fixes the mux in the middle pair of rows before tapping (``mesa_block::place_fixed`` in ``block/hooks.tcl``), and the tap script puts a tap against each of its sides. The mux's farthest diffusion is then about 14.0 um from a tap contact. A mux of 59 columns or fewer would need no fixed place. The second design of the mux (48 columns, a later issue) would need none.
+The mux is 64 columns wide, and taps one pitch apart leave a gap of 59 sites, so the placer could never put the mux in a tapped pair of rows. The block therefore fixes the mux in the middle pair of rows before tapping (``mesa_block::place_fixed`` in ``block/hooks.tcl``), and the tap script puts a tap against each of its sides. The mux's farthest diffusion is then at most 14.95 um from the centre of a tap contact: half the cell's 29.44 um, plus the 0.23 um from the tap cell's edge to its contact's centre. A mux of 59 columns or fewer would need no fixed place. The second design of the mux (48 columns, a later issue) would need none.
 
 ``tests/test_block_taps.py`` runs the tap script in OpenROAD on row pairs of its own: twelve widths from 1 to 300 sites, four pairs of which one is split by a blockage, and a pair with the mux fixed in it. For each case, the test measures every site against 15 um to the centre of the nearest tap contact of its own pair. That is the measure of the kit's Magic deck, which grows each 0.17 um tap contact by 14.915 um. The contact's place is read from the tap cell's own layout. The measurement has its own cases:
 

@@ -46,6 +46,8 @@ drawn as one OAI22 of the inverted clocks and the inverted enables. An enable ch
 
 The synchronisers do not read S directly. They read a held copy, hs, which a latch takes from S while RESET_B is low or once the last handover has finished (the side that hs names has its enable high). A side asks for its clock only while hs names it and the other side's enable is low, so the two enables are never high together.
 
+RESET_B does not clear the synchronisers directly either. Their reset is ready, which falls with RESET_B and, after RESET_B rises, rises only once the latch has closed and hs and hsb stand more than a threshold apart. Two pairs of series nfets pull readyb low: one through gb (the latch closed) and an hs gate to hsb, the other through gb and an hsb gate to hs, so neither conducts while the latch is undecided. ready then holds itself through an nfet pair gated by ready and RESET_B. An S that changes while RESET_B rises, or a latch that is slow to decide, therefore keeps both synchronisers cleared until hs has settled, and only the side that hs names can ask for its clock.
+
 Handover
 --------
 
@@ -88,7 +90,7 @@ A handover therefore takes two falling edges of the old clock and then two of th
 Reset
 -----
 
-RESET_B low clears both synchronisers at once, so both enables fall and X goes low without waiting for a clock. While RESET_B is low, hs follows S. After RESET_B rises, X follows the clock that S selected, from its first rising edge after two of its falling edges.
+RESET_B low clears both synchronisers at once through ready, so both enables fall and X goes low without waiting for a clock. While RESET_B is low, hs follows S. After RESET_B rises, the latch closes and ready rises once hs has settled. X then follows the clock that S selected, from its first rising edge after two of its falling edges after ready has risen. A falling edge that comes before ready is not counted; the Liberty's recovery of RESET_B against A0 and A1 gives how long before a falling edge RESET_B must rise for that edge to count. At the table centre of the Liberty of commit ``317d1a7`` that is 0.462 ns against A0 and 0.485 ns against A1 at tt (0.880 and 0.931 ns at ss). RESET_B falling takes X low in 0.904 ns at tt (1.474 ns at ss) with a handover pending, the slower case, since RESET_B then has to open the held select before ready can fall.
 
 Held select
 -----------
@@ -105,7 +107,7 @@ Verification
 
 The Verilog model and the schematic are run through the same stimulus by ``tests/test_mux_model.py`` and ``tests/test_mux_function.py``: a reset, a handover each way, the held-select case, and a clock that stops low and one that stops high, each followed by a recovery through RESET_B. The stopped clocks run on the schematic at tt only. The clocks have periods of 10 and 7 ns, with 50 ps edges and 5 fF on X for the schematic. In every run the schematic gives the same sequence of X edges as the model, each a little later.
 
-.. list-table:: Shortest pulse of X on the schematic, from ``pytest -s tests/test_mux_function.py`` on 2026-12-20
+.. list-table:: Shortest pulse of X on the schematic, from ``pytest -s tests/test_mux_function.py`` on 2026-12-21, on the tree of commit ``317d1a7``
    :header-rows: 1
 
    * - Run
@@ -120,7 +122,7 @@ The Verilog model and the schematic are run through the same stimulus by ``tests
 
 The shorter input half period in these runs is 3.5 ns.
 
-The ``glitch`` bench (``benches/glitch.sp``, written by ``benches/glitch_program.py``) runs the extracted layout in two instances. In the first, A0 has a 7.3 ns period and A1 10 ns, and S is switched once at each of 16 fixed phases of A0 and reversed at each stage of a handover. The second runs the held-select case above. ``benches/glitch_pulses.py`` prints the shortest high or low pulse of X over the shorter input half period, from both instances. From ``signoff sim signoff/mesa_clk.toml glitch`` at commit ``01bc737``, on 2026-12-20:
+The ``glitch`` bench (``benches/glitch.sp``, written by ``benches/glitch_program.py``) runs the extracted layout in two instances. In the first, A0 has a 7.3 ns period and A1 10 ns, and S is switched once at each of 16 fixed phases of A0 and reversed at each stage of a handover. The second runs the held-select case above. ``benches/glitch_pulses.py`` prints the shortest high or low pulse of X over the shorter input half period, from both instances. From the glitch row of ``signoff run signoff/mesa_clk.toml`` on the tree of commit ``317d1a7``, on 2026-12-21:
 
 .. list-table::
    :header-rows: 1
@@ -130,31 +132,64 @@ The ``glitch`` bench (``benches/glitch.sp``, written by ``benches/glitch_program
      - Shortest pulse, held-select instance
      - Shortest pulse, switching instance
    * - tt
-     - 0.98708
-     - 3.455 ns low, of A0 after the handover (0.98708 of 3.5 ns)
-     - 3.633 ns high, after the phase switch 7 of 16 (0.99532 of 3.65 ns)
+     - 0.98479
+     - 3.447 ns low, of A0 after the handover (0.98479 of 3.5 ns)
+     - 3.628 ns high, after the phase switch 7 of 16 (0.99409 of 3.65 ns)
    * - ss
-     - 0.96939
-     - 3.393 ns low, of A0 after the handover (0.96939 of 3.5 ns)
-     - 3.587 ns low, after the reversal at handover step 2 (0.98266 of 3.65 ns)
+     - 0.96541
+     - 3.379 ns low, of A0 after the handover (0.96541 of 3.5 ns)
+     - 3.594 ns low, after the reversal at handover step 2 (0.98472 of 3.65 ns)
 
 The specification asks for at least 0.9. In the held-select instance on the extracted layout, X gives no pulse shorter than those above: 10 pulses in all, at both corners, with no 0.3 ns pulse.
 
+``tests/test_mux_reset_select.py`` runs S changing at the release of RESET_B on the extracted mux at tt and ss, with the clock block's drive and load: A0 and A1 through ``sky130_fd_sc_hd__buf_2``, S and RESET_B through ``sky130_fd_sc_hd__buf_1``, and X loaded by ``mesa_clk__div2_1``, ``mesa_clk__delay_1`` and 5 fF. RESET_B rises at 20 ns, A0 (10 ns period) falls 65 ps and A1 (7.88 ns) 657 ps after it, and S rises at 25 offsets from 300 ps before to 300 ps after it, all times at the buffer inputs. Each offset has its own mux, and one ngspice run a corner goes to 100 ns. The test fails if, after the release, the shortest pulse of X is under 0.9 of A1's 3.94 ns half period, a high pulse of X is over 1.1 of A0's 5 ns high time, en0b and en1b are ever both below 0.9 VDD, or X shows fewer than three whole high pulses. From ``pytest -s tests/test_mux_reset_select.py`` on 2026-12-21, on the tree of commit ``317d1a7``, where each ngspice run took about 620 s on 8 cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S that the latch takes
+     - X after the release
+     - Shortest pulse, longest high pulse
+     - Both enables on
+   * - tt
+     - rising 50 ps or more before RESET_B
+     - A1 from 33.0 ns
+     - 3.884 ns (0.9858), 3.904 ns (0.7809)
+     - never
+   * - tt
+     - rising 25 ps before RESET_B or later
+     - A0 from 45.5 ns, then A1 from 80.2 ns after a handover
+     - 3.891 ns (0.9876), 5.021 ns (1.0043)
+     - never
+   * - ss
+     - rising 75 ps or more before RESET_B
+     - A1 from 41.1 ns
+     - 3.902 ns (0.9904), 3.919 ns (0.7838)
+     - never
+   * - ss
+     - rising 50 ps before RESET_B or later
+     - A0 from 45.7 ns, then A1 from 80.5 ns after a handover
+     - 3.906 ns (0.9914), 5.075 ns (1.0151)
+     - never
+
+Times are X's rising edges at VDD/2. At both corners A0's fall 65 ps after the release comes before ready has risen and is not counted, and at ss A1's fall 657 ps after it is not counted either; each such edge puts the start of X back by one period of its clock.
+
 The ``stopped_clock`` bench (``benches/stopped_clock.sp``) runs on the extracted layout at tt from ``tests/test_mux_stopped_clock.py``. A1 stays still while A0 runs, S goes from 0 to 1 and back, and RESET_B is pulsed. The test fails unless X follows A0 within two falling edges of A0 after the release. A second instance starts with the held select set by ``.ic`` to side 1, the side opposite S.
 
-Liberty, its arcs and the mux's energy row are not built yet, and stand in ``signoff/pending``.
+The mux's energy row is not built yet, and stands in ``signoff/pending``.
 
 Layout
 ------
 
-The cell is 60 columns wide, 27.6 by 5.44 um or 150.14 um². That is 1.250 of the kit's reference circuit of four ``dfrtn_1``, a ``nor2_1``, an ``and2b_1`` and an ``a22o_1`` (120.12 um²). The goal ``mux2_1_area_ratio`` asks for at most 0.6, so it stays open in ``signoff/pending``. The four flip-flops alone take 4 × 4.435 um of width, or 96.5 um². That is about as much as the four ``dfrtn_1`` of the reference, so the goal's 28 columns can't hold this circuit. The 60th column moves the latch and side 1's NAND by 0.215 um, so that S's gate contact lies on an li1 track (the audit's ``GRID.PIN_TRACK``). The schematic has 150 transistors. ``signoff run signoff/mesa_clk.toml --only drc,lvs,lef,abutment,original,pex,rebuilt`` at commit ``01bc737`` passed all seven checks and gave ``wiring_fF`` of 71.51 fF, the extracted capacitance of the cell's wiring.
+The cell is 64 columns wide, 29.44 by 5.44 um or 160.15 um². That is 1.333 of the kit's reference circuit of four ``dfrtn_1``, a ``nor2_1``, an ``and2b_1`` and an ``a22o_1`` (120.12 um²). The goal ``mux2_1_area_ratio`` asks for at most 0.6, so it stays open in ``signoff/pending``. The four flip-flops alone take 4 × 4.435 um of width, or 96.5 um². That is about as much as the four ``dfrtn_1`` of the reference, so the goal's 28 columns can't hold this circuit. The sign-off's DRC places the cell between two tap cells, and 64 columns is as wide as it can be: signoff's DRC of a 66-column draft of this layout, and of the earlier layout widened to 65 columns, reported LU.2 and LU.3 for diffusion in the middle of the select logic, more than 15 um from both taps. The schematic has 159 transistors. ``signoff run signoff/mesa_clk.toml`` on the tree of commit ``317d1a7`` passed drc, lvs, lef, abutment, original, pex and rebuilt among its 13 passing checks, and gave ``wiring_fF`` of 79.13 fF, the extracted capacitance of the cell's wiring.
 
 ``src/mesa_clk/layout/mux2.py`` draws the cell, and ``src/mesa_clk/layout/select.py`` the select logic. Each flip-flop is the divider's, drawn by ``flop()`` in ``src/mesa_clk/layout/flop.py``, the function that also draws ``mesa_clk__div2_1``. From left to right:
 
 - Side 0: stage 1 mirrored, with its reset end at the cell's edge, a 0.5 um routing gap, and stage 2.
-- The select logic, 8.86 um wide. Its bottom half holds the enable gate, the latch that keeps hs, and its inverters. Its top half holds the two input NANDs, which request each side, and the output OAI22.
+- The select logic, 10.70 um wide. Its bottom half holds the enable gate and, on one diffusion, the nfets that set ready, the hs inverter and the latch that keeps hs, with S's gate contact on an li1 track (the audit's ``GRID.PIN_TRACK``). Its top half holds the two NANDs that request each side, over the enable gate and sharing its whole-height gates of hsb, en1b, en0b and hs, RESET_B's second gate contact between them, ready's hold and inverter, and the output OAI22.
 - Side 1, the mirror of side 0.
 
-Where the divider has its output inverter, each stage holds one of its side's two clock inverters, which drive the inverted clock in parallel. A0 and A1 are li1 pins on stage 1's inverter gates, and the two gates of each side are joined in poly. Over each side's flip-flops, a met1 channel carries the request at 1.89 um, RESET_B at 2.195 um and the inverted clock at 4.93 um. The inverted clock also runs at 1.19 um to both clocked inverters. No met2 is used.
+Where the divider has its output inverter, each stage holds one of its side's two clock inverters, which drive the inverted clock in parallel. A0 and A1 are li1 pins on stage 1's inverter gates, and the two gates of each side are joined in poly. Over each side's flip-flops, a met1 channel carries the request at 1.89 um, ready at 2.195 um and the inverted clock at 4.93 um. The inverted clock also runs at 1.19 um to both clocked inverters. No met2 is used.
 
-``tests/test_mux_layout.py`` checks the pins and access. A0 and A1 each have two met1 tracks, at 3.91 and 4.25 um, where a router can land an mcon centred on the pin with 0.14 um of clearance. S has one, at 1.53 um, and X has two, at 4.25 and 4.59 um. RESET_B has none, because its gate contact carries the cell's own RESET_B landing. Each piece of every li1 pin is crossed by an li1 track: stubs carry the second gate contact of each clock and stage 1's reset risers over the next track. That test is a listed miss (a strict xfail), and is left for the audit's pin access family.
+``tests/test_mux_layout.py`` checks the pins and access. A0 and A1 each have two met1 tracks, at 3.91 and 4.25 um, where a router can land an mcon centred on the pin with 0.14 um of clearance. S and RESET_B have one each, at 1.53 um, and X has two, at 4.25 and 4.59 um. Each piece of every li1 pin is crossed by an li1 track: stubs carry the second gate contact of each clock over the next track.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan for mesa-audit and mesa_clk went through a design review before any design work began, and each row below names the test or run of the project that covers one finding. A second design review worked from the plan and the specification alone, without simulation, and its cases are in the second table.
+The plan for mesa-audit and mesa_clk went through a design review before any design work began, and each row below names the test or run of the project that covers one finding. A second design review worked from the plan and the specification alone, without simulation, and its cases are in the second table. Faults found in signed-off cells are in the last table.
 
 .. list-table:: Findings of the design review
    :header-rows: 1
@@ -134,3 +134,18 @@ A review of the plan for the next five pieces of work, made after the first cell
      - major
      - Each input's charge per rising edge times VDD is added to the VPWR energy of both the cell and its kit equivalent, over whole output periods.
      - The schematic sweep of the delay cell in ``doc/studies.rst`` already counts input charge this way. The energy benches and the sizing study are not built yet (energy benches, sizing study) and are on the pending list with this rule.
+
+.. list-table:: Faults found in signed-off cells
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - S changing as RESET_B rose enabled both mux sides, merging clocks on X.
+     - critical
+     - Synchronisers reset by ready, set once the closed latch has decided.
+     - ``tests/test_mux_reset_select.py``, extracted mux, tt and ss.

@@ -33,7 +33,7 @@ gdsfactory is pinned to 9.45.0, the newest release served for Python 3.11 (9.51.
 | --- | --- | --- |
 | `mesa_clk__delay_1` | Non-inverting delay, 0.45 to 0.60 ns at the typical corner | drawn, drc, lvs, lef and abutment clean; delay rows met; Liberty at tt and ss, logic and arcs met |
 | `mesa_clk__div2_1` | Divide-by-2, Q toggles on the rising edge of CLK, RESET_B low clears Q | drawn on nine columns, drc, lvs, lef and abutment clean; duty row met at tt and ss (`doc/div2.rst`); Liberty with `min_period` at tt and ss, logic and arcs met |
-| `mesa_clk__mux2_1` | Glitch-free 2:1 clock mux, S selects A0 or A1, RESET_B low holds X low | drawn on 60 columns, drc, lvs, lef and abutment clean; glitch row met at tt and ss; Liberty with a statetable at tt and ss, logic and arcs met; area goal unmet at 1.250 of the kit's circuit (`doc/cells.rst`) |
+| `mesa_clk__mux2_1` | Glitch-free 2:1 clock mux, S selects A0 or A1, RESET_B low holds X low | drawn on 64 columns, drc, lvs, lef and abutment clean; glitch row met at tt and ss; S swept across RESET_B's release enables one side only, at tt and ss; Liberty with a statetable at tt and ss, logic and arcs met; area goal unmet at 1.333 of the kit's circuit (`doc/cells.rst`) |
 | `mesa_clk__tap_1` | Double-height well tap, n-tap to VPWR, p-taps to VGND in both outer bands | drawn and clean; in the Liberty with its area and supply pins; declared with its 28 um pitch in `cells/tap.toml` |
 
 All four cells are placed and routed in the clock block (`doc/block.rst`), whose GDS passes `signoff`'s `routed` check: DRC in Magic and KLayout, and LVS.
