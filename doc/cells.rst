@@ -90,7 +90,7 @@ A handover therefore takes two falling edges of the old clock and then two of th
 Reset
 -----
 
-RESET_B low clears both synchronisers at once through ready, so both enables fall and X goes low without waiting for a clock. While RESET_B is low, hs follows S. After RESET_B rises, the latch closes and ready rises once hs has settled. X then follows the clock that S selected, from its first rising edge after two of its falling edges after ready has risen. A falling edge that comes before ready is not counted; the Liberty's recovery of RESET_B against A0 and A1 gives how long before a falling edge RESET_B must rise for that edge to count. At the table centre of the Liberty of commit ``317d1a7`` that is 0.462 ns against A0 and 0.485 ns against A1 at tt (0.880 and 0.931 ns at ss). RESET_B falling takes X low in 0.904 ns at tt (1.474 ns at ss) with a handover pending, the slower case, since RESET_B then has to open the held select before ready can fall.
+RESET_B low clears both synchronisers at once through ready, so both enables fall and X goes low without waiting for a clock. While RESET_B is low, hs follows S. After RESET_B rises, the latch closes and ready rises once hs has settled. X then follows the clock that S selected, from its first rising edge after two of its falling edges after ready has risen. A falling edge that comes before ready is not counted. The Liberty's recovery of RESET_B against A0 and A1 gives how long before a falling edge RESET_B must rise for that edge to count. At the table centre of the Liberty of commit ``317d1a7`` that is 0.462 ns against A0 and 0.485 ns against A1 at tt (0.880 and 0.931 ns at ss). RESET_B falling takes X low in 0.904 ns at tt (1.474 ns at ss) with a handover pending, the slower case, since RESET_B then has to open the held select before ready can fall.
 
 Held select
 -----------
@@ -173,7 +173,7 @@ The specification asks for at least 0.9. In the held-select instance on the extr
      - 3.906 ns (0.9914), 5.075 ns (1.0151)
      - never
 
-Times are X's rising edges at VDD/2. At both corners A0's fall 65 ps after the release comes before ready has risen and is not counted, and at ss A1's fall 657 ps after it is not counted either; each such edge puts the start of X back by one period of its clock.
+Times are X's rising edges at VDD/2. At both corners A0's fall 65 ps after the release comes before ready has risen and is not counted, and at ss A1's fall 657 ps after it is not counted either. Each such edge puts the start of X back by one period of its clock.
 
 The ``stopped_clock`` bench (``benches/stopped_clock.sp``) runs on the extracted layout at tt from ``tests/test_mux_stopped_clock.py``. A1 stays still while A0 runs, S goes from 0 to 1 and back, and RESET_B is pulsed. The test fails unless X follows A0 within two falling edges of A0 after the release. A second instance starts with the held select set by ``.ic`` to side 1, the side opposite S.
 

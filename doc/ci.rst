@@ -29,6 +29,8 @@ With the clock block, ``.ci/run`` of commit ``d37ab0b``, in a fresh clone with a
 
 With the characteriser, ``.ci/run`` of commit ``1f90460`` passed the same way with ``make test`` taking 1,576 s: the virtual environment 138 s, GDS, LEF and extraction 53 s, ``make lib`` 501 s, pytest 219 s for 456 tests and one listed miss, the audits 17 s and ``signoff run`` 648 s.
 
+With the mux's ready and its release sweep, ``.ci/run`` of commit ``714ca52``, in a fresh clone with an empty ``HOME`` under ``taskset -c 0,1``, passed the same way with ``make test`` taking 1,554 s: the virtual environment 64 s, GDS, LEF and extraction 27 s, ``make lib`` 339 s for 1,570 transients, ``make block`` 61 s, pytest 697 s for 628 tests and one listed miss, the audits 14 s and ``signoff run`` 352 s (``arcs`` 298 s).
+
 ``make lib`` stays under its 15 minute limit on two cores with about 6 minutes to spare. The mux's parts take most of it. In that run its tables took 163 s at tt and 198 s at ss, its reset constraints 99 and 163 s, its select constraints 90 and 143 s and its pulse widths 29 and 47 s, against at most 21 s for each part of the other cells.
 
 ``.ci/run`` of commit ``bfe2ec6``, in a fresh clone with an empty ``HOME`` under ``taskset -c 0,1``, passed with ``make test`` taking 178 s. With the divide-by-2 cell, ``.ci/run`` of commit ``747caab`` passed the same way in 226 s, of which ``make test`` took 225 s (pytest 18.9 s for 243 tests). With the clock mux and its glitch bench, ``.ci/run`` of commit ``7ff2492`` passed the same way in 401 s, of which ``make test`` took 400 s (pytest 64.2 s for 371 tests and one listed miss).

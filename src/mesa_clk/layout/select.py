@@ -1,4 +1,4 @@
-"""Select logic of the mux: held-select latch, its enable, the synchronisers' requests and the output gate"""
+"""Select logic of the mux: held-select latch, its enable, the synchronisers' requests and reset, and the output gate"""
 
 import math
 
@@ -191,9 +191,9 @@ def enable_gate(row: Row, left: float):
     """g = !(RESET_B & (hsb | en1b) & (hs | en0b)): n stack of two parallel pairs and RESET_B, gate contacts on
     row 3, g's p contacts joined to its n contact by a li1 lane under them.
 
-    All five gates but RESET_B's run up into the top half: hsb and en1b into d0b's NAND, en0b and hs into d1b's,
-    and RESET_B to its contact between the two NANDs. RESET_B stands clear of d0b's diffusion, and c4 leaves room
-    for en0b's feed between d1b's contacts.
+    All five gates run up into the top half: hsb and en1b into d0b's NAND, en0b and hs into d1b's, and RESET_B to
+    its second contact between the two NANDs. RESET_B stands clear of d0b's diffusion, and c4 leaves room for en0b's
+    feed between d1b's contacts.
     """
     at = row.at
     row.start(left)
@@ -329,7 +329,7 @@ def select_island(row: Row, left: float):
     return right
 
 
-def top_left(d: Drawing, bottom: Row):
+def top_left(d: Drawing, bottom: Row) -> Row:
     """Top half over the enable gate: d0b = !(hsb & en1b) and d1b = !(en0b & hs), sharing its whole-height gates.
 
     d0b's n output is on the left, d1b's on the right. d1b's contacts stand 0.18 um from en0b, so that en0b's feed
@@ -350,7 +350,7 @@ def top_left(d: Drawing, bottom: Row):
     top.contact("d1_k1", 0.18)
     top.gate("d1_hs", 0.08)
     top.contact("d1_k2", 0.08)
-    d1_right = top.end()
+    top.end()
     for mine, theirs in (("d0_hsb", "g_hsb"), ("d0_en1b", "g_en1b"), ("d1_en0b", "g_en0b"), ("d1_hs", "g_hs")):
         if at[mine] != under[theirs]:
             raise ValueError(f"{mine} at {d.at(at[mine])} um is off the enable gate's {theirs}")
@@ -366,7 +366,7 @@ def top_left(d: Drawing, bottom: Row):
     d.poly_pad(reset, *ROW3, True)
     top.li(reset - HALF, PAD_MCON - HALF - 0.03, reset + HALF, ROW3[1] + 0.08)
     at["t_reset"] = reset
-    return top, d1_right
+    return top
 
 
 def ready_core(top: Row, left: float):
@@ -469,7 +469,7 @@ def select_logic(d: Drawing, width: float):
     bottom = Row(d, False)
     enable_right = enable_gate(bottom, 0.325)
     at = bottom.at
-    top, d1_right = top_left(d, bottom)
+    top = top_left(d, bottom)
     up = top.at
 
     # whole-height gates of the enable gate and the NANDs; RESET_B runs up to its own contact
@@ -499,7 +499,7 @@ def select_logic(d: Drawing, width: float):
     bottom.wire(0.0, d0b_x, ROWS["request"])
 
     # ready's hold and inverter past d1b's riser, then en0b's second feed and the output gate
-    core_right = ready_core(top, snap(d1b_x + 2 * HALF + rule("li.3") - HALF - 0.06))
+    ready_core(top, snap(d1b_x + 2 * HALF + rule("li.3") - HALF - 0.06))
     feed_x = snap(up["r_y"] + 2 * HALF + rule("li.3"))
     a0b_drop = snap(up["r_y"] + HALF + 0.03 + rule("m1.2") + 0.07)
     k0 = max(snap(feed_x + 2 * HALF + rule("li.3")), snap(a0b_drop + 0.07 + rule("m1.2") + HALF + 0.06))
