@@ -1,5 +1,9 @@
 """Shared fixtures"""
 
+import shutil
+import subprocess
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
@@ -69,3 +73,32 @@ def access_points(layout: db.Layout, name: str) -> list[float]:
             points.append(track)
     print(f"{name} access points at met1 tracks", points)
     return points
+
+
+ROOT = Path(__file__).resolve().parents[1]
+EXTRACT_TIMEOUT = 600
+
+
+def extract_afresh(cells: list[str], folder: Path, who: str) -> dict[str, Path]:
+    """Netlists that signoff extracts from the current layout into folder/extracted, old ones removed first."""
+    netlists = {cell: folder / "extracted" / f"{cell}.spice" for cell in cells}
+    for netlist in netlists.values():
+        netlist.unlink(missing_ok=True)
+    if not shutil.which("signoff"):
+        pytest.fail(f"signoff is not on PATH, so {' '.join(cells)} can't be extracted")
+
+    # extract into the test's own folder
+    command = ["signoff", "extract", "signoff/mesa_clk.toml", *cells, "--to", str((folder / "extracted").relative_to(ROOT)),
+               "--out", str((folder / "extract").relative_to(ROOT))]
+    print(f"{who}: " + " ".join(command), flush=True)
+    try:
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=EXTRACT_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        pytest.fail(f"signoff extract did not finish within {EXTRACT_TIMEOUT} s")
+    print(done.stdout + done.stderr, flush=True)
+    if done.returncode:
+        pytest.fail(f"signoff extract of {' '.join(cells)} failed with exit {done.returncode}: {(done.stdout + done.stderr).strip()}")
+    absent = [str(netlist) for netlist in netlists.values() if not netlist.is_file()]
+    if absent:
+        pytest.fail(f"signoff extract wrote no {', '.join(absent)}")
+    return netlists

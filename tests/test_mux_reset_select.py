@@ -1,8 +1,6 @@
 """Clock mux: S changing at the release of RESET_B"""
 
 import re
-import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -10,6 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import pytest
+from conftest import extract_afresh
 
 from mesa_clk.studies.spice import corner, models_path, run
 
@@ -26,10 +25,8 @@ CELLS = [MUX, DIVIDER, DELAY]
 CLOCK_BUFFER = "sky130_fd_sc_hd__buf_2"
 CONTROL_BUFFER = "sky130_fd_sc_hd__buf_1"
 KIT_NETLIST = Path("libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-CONFIG = "signoff/mesa_clk.toml"
 FOLDER = ROOT / "build" / "mux_reset_select"
 CORNERS = ["tt", "ss"]
-EXTRACT_TIMEOUT = 600
 SPICE_TIMEOUT = 3600
 
 # stimulus, in s at the buffer inputs
@@ -517,28 +514,7 @@ def test_clocks_fall_where_asked(period, fall):
 @pytest.fixture(scope="module")
 def extracted() -> dict[str, Path]:
     """Netlists that signoff extracts from the current layout, written afresh under build/mux_reset_select."""
-    folder = FOLDER / "extracted"
-    netlists = {cell: folder / f"{cell}.spice" for cell in CELLS}
-    for netlist in netlists.values():
-        netlist.unlink(missing_ok=True)
-    if not shutil.which("signoff"):
-        pytest.fail("signoff is not on PATH, so the cells can't be extracted")
-
-    # extract into a folder of this test's own
-    command = ["signoff", "extract", CONFIG, *CELLS, "--to", str(folder.relative_to(ROOT)),
-               "--out", str((FOLDER / "extract").relative_to(ROOT))]
-    print("reset select: " + " ".join(command), flush=True)
-    try:
-        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=EXTRACT_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        pytest.fail(f"signoff extract did not finish within {EXTRACT_TIMEOUT} s")
-    print(done.stdout + done.stderr, flush=True)
-    if done.returncode:
-        pytest.fail(f"signoff extract failed with exit {done.returncode}: {(done.stdout + done.stderr).strip()}")
-    absent = [str(netlist) for netlist in netlists.values() if not netlist.is_file()]
-    if absent:
-        pytest.fail(f"signoff extract wrote no {', '.join(absent)}")
-    return netlists
+    return extract_afresh(CELLS, FOLDER, "reset select")
 
 
 @pytest.fixture(scope="module")

@@ -2,14 +2,13 @@
 
 import bisect
 import re
-import shutil
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
+from conftest import extract_afresh
 
 from mesa_clk.studies.spice import SpiceError, corner, models_path, run
 
@@ -19,10 +18,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 from duty_crossings import WaveformError, crossings, read_waveform  # noqa: E402
 
 CELL = "mesa_clk__mux2_1"
-CONFIG = "signoff/mesa_clk.toml"
 BENCH = ROOT / "benches" / "stopped_clock.sp"
 FOLDER = ROOT / "build" / "stopped"
-EXTRACT_TIMEOUT = 600
 
 # Follow check limits, in s and in parts of VDD. The bench on the schematic at tt gave delays from A0 to X
 # of 217 to 221 ps (rising) and 267 to 284 ps (falling), so X pulses were 48 to 66 ps wider than A0's.
@@ -583,26 +580,7 @@ def test_netlist_without_the_cell_fails(tmp_path):
 @pytest.fixture(scope="module")
 def extracted() -> Path:
     """The netlist that signoff extracts from the current layout, written afresh under build/stopped."""
-    folder = FOLDER / "extracted"
-    netlist = folder / f"{CELL}.spice"
-    netlist.unlink(missing_ok=True)
-    if not shutil.which("signoff"):
-        pytest.fail("signoff is not on PATH, so the mux can't be extracted")
-
-    # extract into a folder of this test's own
-    command = ["signoff", "extract", CONFIG, CELL, "--to", str(folder.relative_to(ROOT)),
-               "--out", str((FOLDER / "extract").relative_to(ROOT))]
-    print("stopped clock: " + " ".join(command), flush=True)
-    try:
-        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=EXTRACT_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        pytest.fail(f"signoff extract did not finish within {EXTRACT_TIMEOUT} s")
-    print(done.stdout + done.stderr, flush=True)
-    if done.returncode:
-        pytest.fail(f"signoff extract of {CELL} failed with exit {done.returncode}: {(done.stdout + done.stderr).strip()}")
-    if not netlist.is_file():
-        pytest.fail(f"signoff extract wrote no {netlist}")
-    return netlist
+    return extract_afresh([CELL], FOLDER, "stopped clock")[CELL]
 
 
 @pytest.fixture(scope="module")
