@@ -2,13 +2,15 @@
 
 import json
 from pathlib import Path
+from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 from mesa_clk.characterise import libread, liberty
-from mesa_clk.characterise.bench import MAX_STEP, Bench
+from mesa_clk.characterise.bench import MAX_STEP, Bench, CharacteriseError, Waves
 from mesa_clk.characterise.plan import CELLS, CORNERS, parts
-from mesa_clk.characterise.recipes import Delay
+from mesa_clk.characterise.recipes import Delay, Recipe
 from mesa_clk.characterise.run import MODELS, main
 from mesa_clk.studies.spice import corner
 
@@ -173,3 +175,52 @@ def test_leakage_of_a_cleared_divider_matches_its_operating_point(tmp_path):
     print(f"leakage {watts * 1e12:.2f} pW from the bench, {operating * 1e12:.2f} pW at the operating point, Q at {outputs['Q']:.3g} V")
     assert outputs["Q"] < 0.1
     assert watts == pytest.approx(operating, rel=0.05)
+
+
+# pulse widths from several starts
+
+class CurvePulses(Recipe):
+    """A recipe whose pulse works once the width passes its start's threshold, with a 500 ps nominal delay."""
+
+    def __init__(self, thresholds: dict):
+        super().__init__(SimpleNamespace(vdd=1.8, cell="curve"), "tt", progress=lambda text: None)
+        self.thresholds = thresholds
+
+    def pulse_starts(self, pin, high):
+        return list(self.thresholds)
+
+    def pulse(self, pin, high, slew, width, nominal, start):
+        return 500e-12 if nominal is None else width - self.thresholds[start]
+
+
+@pytest.mark.parametrize("thresholds", [{"a": 200e-12, "b": 300e-12}, {"b": 300e-12, "a": 200e-12}])
+def test_pulse_table_writes_the_longest_start_in_either_order(thresholds):
+    found = CurvePulses(thresholds).pulse_tables([("CLK", 0)])
+    first = found[0]["values"][0]
+    print(f"starts {list(thresholds)}: {first * 1e12:.1f} ps")
+    assert found[0]["key"] == "fall_constraint"
+    assert 300e-12 <= first <= 300e-12 + 13e-12
+
+
+@pytest.mark.parametrize("start", [(0, "nowhere"), (1, "reset")])
+def test_unknown_divider_pulse_start_fails(start):
+    from mesa_clk.characterise.recipes import Divider
+
+    recipe = Divider(SimpleNamespace(vdd=1.8, cell="mesa_clk__div2_1"), "tt", progress=lambda text: None)
+    with pytest.raises(CharacteriseError, match="no pulse start"):
+        recipe.pulse("CLK", 0, 10e-12, 300e-12, None, start)
+
+
+def test_divider_pulse_from_a_start_it_never_reached_fails(tmp_path):
+    """A run in which Q never left low can't judge a pulse from Q high."""
+    from mesa_clk.characterise.recipes import Divider
+
+    class FlatBench(SimpleNamespace):
+        def transient(self, sources, loads, state, stop, probes=(), step=None):
+            path = tmp_path / "flat.txt"
+            path.write_text("time v(Q)\n" + "".join(f"{time:.6g} 0\n" for time in np.linspace(0, stop, 50)))
+            return Waves(path)
+
+    recipe = Divider(FlatBench(vdd=1.8, cell="mesa_clk__div2_1"), "tt", progress=lambda text: None)
+    with pytest.raises(CharacteriseError, match="Q is not high before the pulse"):
+        recipe.pulse("CLK", 0, 10e-12, 300e-12, None, (1, "toggle"))

@@ -48,7 +48,7 @@ def constraint_table() -> int:
 
 
 def pulse_table() -> int:
-    """One pulse-width table: a nominal delay and a capped search at each slew."""
+    """One pulse-width table from one start: a nominal delay and a capped search at each slew."""
     return len(CONSTRAINT_SLEWS) * (1 + PULSE_SEARCH)
 
 
@@ -57,7 +57,8 @@ PARTS = {
     "mesa_clk__delay_1": [("tables", grid() + 2 + 1)],
     "mesa_clk__div2_1": [("tables", grid() + 6 + 1),
                          ("reset", len(CONSTRAINT_SLEWS) + 2 * constraint_table()),
-                         ("pulses", 3 * pulse_table() + 1 + SEARCH)],
+                         # high and low CLK from five starts, low RESET_B from two; the minimum period
+                         ("pulses", (5 + 5 + 2) * pulse_table() + 1 + SEARCH)],
     "mesa_clk__mux2_1": [("tables", grid(2) + 16 + 1),
                          ("select", 2 * (len(CONSTRAINT_SLEWS) + 2 * constraint_table())),
                          ("reset", 2 * (len(CONSTRAINT_SLEWS) + 2 * constraint_table())),

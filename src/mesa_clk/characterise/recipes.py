@@ -162,24 +162,36 @@ class Recipe:
         near, far = 0.2e-9 * self.scale + half, max(0.4e-9 * self.scale, self.data_path * nominal) + half
         return (-near, far) if ahead else (-far, near)
 
+    def pulse_starts(self, pin: str, high: int) -> list:
+        """The states before a pulse from which the recipe's pulse() is run; the pulse width is the longest found."""
+        return [None]
+
     def pulse_tables(self, cases: list[tuple[str, int]]) -> list[dict]:
-        """The shortest high (1) or low (0) pulse of each pin at each constraint slew, from the recipe's own pulse()."""
+        """The shortest high (1) or low (0) pulse of each pin at each constraint slew, from the recipe's own pulse(),
+        searched from each of its starts; the longest of these is written."""
         found, warm = [], {}
         for pin, high in cases:
             key = "rise_constraint" if high else "fall_constraint"
             values = []
             for slew in CONSTRAINT_SLEWS:
-                nominal = self.pulse(pin, high, slew, 3 * self.settle(CONSTRAINT_LOAD, 0), None)
-                least = slew * RAMP_PER_SLEW + 1e-12
-                long_pulse = least + nominal
-                value = self.search(lambda width: self.pulse(pin, high, slew, width, nominal), least, long_pulse,
-                                    warm.get((pin, high)), f"{'high' if high else 'low'} pulse of {pin}", floor=True,
-                                    tolerance=NEAR * PUSH_OUT * nominal, ramps=slew * RAMP_PER_SLEW)
-                warm[pin, high] = value
-                values.append(value)
-                self.progress(f"{'high' if high else 'low'} pulse of {pin} at slew {slew * 1e12:.0f} ps: {value * 1e12:.1f} ps")
+                widths = []
+                for start in self.pulse_starts(pin, high):
+                    nominal = self.pulse(pin, high, slew, 3 * self.settle(CONSTRAINT_LOAD, 0), None, start)
+                    least = slew * RAMP_PER_SLEW + 1e-12
+                    long_pulse = least + nominal
+                    what = f"{'high' if high else 'low'} pulse of {pin}" + (f" from {self.describe_start(start)}" if start else "")
+                    value = self.search(lambda width: self.pulse(pin, high, slew, width, nominal, start), least, long_pulse,
+                                        warm.get((pin, high, start)), what, floor=True,
+                                        tolerance=NEAR * PUSH_OUT * nominal, ramps=slew * RAMP_PER_SLEW)
+                    warm[pin, high, start] = value
+                    widths.append(value)
+                    self.progress(f"{what} at slew {slew * 1e12:.0f} ps: {value * 1e12:.1f} ps")
+                values.append(max(widths))
             found.append({"pin": pin, "key": key, "values": values})
         return found
+
+    def describe_start(self, start) -> str:
+        return str(start)
 
 
 def table_step(slew: float, load: float) -> float | None:
@@ -369,32 +381,57 @@ class Divider(Recipe):
 
     # pulse widths and the minimum period
 
-    def pulse(self, pin: str, high: int, slew: float, width: float, nominal: float | None) -> float:
+    # Starts of a pulse, as (Q before it, what came before): Q long held ("settled", the operating point with the
+    # four storage nodes set), Q low just after RESET_B was released ("reset"), or Q just after the rising clock
+    # edge that toggled it ("toggle"). These leave different charge between series transistors, and with it a
+    # different shortest pulse (doc/characterisation.rst, Definitions).
+    STARTS = ((0, "settled"), (1, "settled"), (0, "reset"), (0, "toggle"), (1, "toggle"))
+
+    def pulse_starts(self, pin: str, high: int) -> list:
+        # a low RESET_B pulse moves Q only from Q high
+        return list(self.STARTS) if pin == "CLK" else [start for start in self.STARTS if start[0] == 1]
+
+    def describe_start(self, start) -> str:
+        q, history = start
+        level = "high" if q else "low"
+        return {"settled": f"Q {level} long held", "reset": f"Q {level} after a reset", "toggle": f"Q {level} after a toggle"}[history]
+
+    def pulse(self, pin: str, high: int, slew: float, width: float, nominal: float | None, start: tuple[int, str]) -> float:
         """Share of the push-out left after a pulse of this width: the high or low CLK pulse whose rising edge
-        toggles Q, or a low RESET_B pulse that clears a Q that was high. Positive while the cell works."""
+        toggles Q, or a low RESET_B pulse that clears a Q that was high. The run starts from the stored state of
+        start, or first releases RESET_B or toggles Q, the pulse coming one gap after the last edge. Positive while
+        the cell works."""
+        q, history = start
         ramp = slew * RAMP_PER_SLEW
-        width = max(width, 1e-13)
+        width = max(width, ramp + 1e-13)
         window = WINDOW * nominal if nominal else 1.5 * self.settle(CONSTRAINT_LOAD, 0)
-        if pin == "CLK":
-            timeline = Timeline(self.vdd, {"CLK": 1 - high, "RESET_B": 1})
-            first = LEAD + ramp / 2
-            timeline.edge("CLK", first, slew)
-            if first + width - ramp / 2 <= first + ramp / 2:
-                width = ramp + 1e-13
-            timeline.edge("CLK", first + width, slew)
-            measured_at, level = (first, 1) if high else (first + width, 1)
-            state = self.state(0, 1 - high)
+        gap = ramp + self.settle(CONSTRAINT_LOAD, 0)
+        clock = 1 - high if pin == "CLK" else 0
+        at = LEAD + ramp / 2
+        if history == "settled":
+            timeline, state, first = Timeline(self.vdd, {"CLK": clock, "RESET_B": 1}), self.state(q, clock), at
+        elif history == "reset" and q == 0:
+            timeline, state = Timeline(self.vdd, {"CLK": clock, "RESET_B": 0}), self.state(0, clock, 0)
+            timeline.edge("RESET_B", at, slew)
+            first = at + gap
+        elif history == "toggle":
+            # from the other Q long held, two clock edges of which one rises
+            timeline, state = Timeline(self.vdd, {"CLK": clock, "RESET_B": 1}), self.state(1 - q, clock)
+            timeline.edge("CLK", at, slew)
+            timeline.edge("CLK", at + gap, slew)
+            first = at + 2 * gap
         else:
-            timeline = Timeline(self.vdd, {"CLK": 0, "RESET_B": 1})
-            first = LEAD + ramp / 2
-            timeline.edge("RESET_B", first, slew)
-            if width < ramp + 1e-13:
-                width = ramp + 1e-13
-            timeline.edge("RESET_B", first + width, slew)
+            raise CharacteriseError(f"no pulse start {start}")
+        timeline.edge(pin, first, slew)
+        timeline.edge(pin, first + width, slew)
+        if pin == "CLK":
+            measured_at, level = (first, 1 - q) if high else (first + width, 1 - q)
+        else:
             measured_at, level = first, 0
-            state = self.state(1, 0)
         stop = first + width + ramp + window
         waves = self.bench.transient(timeline.sources(), {"Q": CONSTRAINT_LOAD}, state, stop, step=SEARCH_STEP)
+        if not settled(waves, "Q", self.vdd, q, first - ramp / 2, 0.1):
+            raise CharacteriseError(f"Q is not {'high' if q else 'low'} before the pulse of {pin} from {self.describe_start(start)}")
         time, _ = output_edge(waves, "Q", self.vdd, level, measured_at - ramp / 2)
         if nominal is None:
             return time - measured_at
@@ -657,7 +694,7 @@ class Mux(Recipe):
 
     # pulse widths
 
-    def pulse(self, pin: str, high: int, slew: float, width: float, nominal: float | None) -> float:
+    def pulse(self, pin: str, high: int, slew: float, width: float, nominal: float | None, start: None = None) -> float:
         """A high or low pulse of a clock whose falling edge enables its side (en0b or en1b falls), or a low
         RESET_B pulse that clears X. Positive while the cell works."""
         ramp = slew * RAMP_PER_SLEW
