@@ -27,7 +27,7 @@ Copies of both files are committed in ``cells/lib/``, and the sign-off's ``rebui
 How it runs
 -----------
 
-The characteriser (``src/mesa_clk/characterise/``) splits each cell's work into parts. Each part is one ngspice process in pipe mode, with its own folder under ``build/char/CORNER/CELL/PART``, one thread and a fixed seed. The process reads the models once and then runs every transient of its part, changing the input waveforms and the load with ``alter`` between runs. Each transient starts from a stored state given by ``.ic`` on the cell's storage nodes, which ``alterparam`` and ``reset`` change between runs, so no run needs a lead-in of clock edges. A process pool sized to the cores that ``make lib`` may use runs the parts, the mux's first.
+The characteriser (``src/mesa_clk/characterise/``) splits each cell's work into parts. Each part is one ngspice process in pipe mode, with its own folder under ``build/char/CORNER/CELL/PART``, one thread and a fixed seed. The process reads the models once and then runs every transient of its part, changing the input waveforms and the load with ``alter`` between runs. Each transient starts from a stored state given by ``.ic`` on the cell's storage nodes, which ``alterparam`` and ``reset`` change between runs, so most runs need no lead-in of clock edges. The divider's pulse-width runs that start just after a reset or a toggle make it with a release of RESET_B or two clock edges before the pulse. A process pool sized to the cores that ``make lib`` may use runs the parts, the mux's first.
 
 The largest time step is 10 ps, halved while any input edge is faster than 35 ps and doubled at the two heaviest loads, whose output edges last hundreds of picoseconds. At the fastest slew and lightest load of the delay cell, 10 ps moved the delay by 1.09 ps against a 1 ps step and 5 ps by 0.32 ps, which is why the step is halved there (``tests/test_characterise_run.py`` holds it to 1 ps). At the table centre of the mux, whose edges are faster than those where it is used, 20 ps moved no delay by more than 0.7 ps and no slew by more than 1.7 ps against a 1 ps step. Constraint and pulse-width searches use a 20 ps step, against the 5 % push-out of delays of 370 ps and more that they resolve.
 
@@ -56,7 +56,7 @@ Definitions
    * - Constraint tables
      - Three by three, the clock's slew by the data's, at 0.01, 0.5 and 1.5 ns, with 8.8 fF on the output
    * - Minimum pulse width
-     - The shortest pulse after which the cell's output (the divider's Q, the mux's X for RESET_B) moves with at most 5 % push-out and ends at its rail, no shorter than the pulse's own edges. For a clock of the mux it is the pulse whose falling edge enables its side, judged on the enable (``en0b`` or ``en1b``), which X needs and which settles after the first stage.
+     - The shortest pulse after which the cell's output (the divider's Q, the mux's X for RESET_B) moves with at most 5 % push-out and ends at its rail, no shorter than the pulse's own edges. The divider's CLK pulses are searched from five starts, Q low and Q high long held, Q low just after a reset, and Q low and Q high just after a toggle, and its RESET_B pulse from the two with Q high; the longest is written. The last edges leave charge between series transistors that a long hold lets leak away, and it changes the shortest pulse. For a clock of the mux it is the pulse whose falling edge enables its side, judged on the enable (``en0b`` or ``en1b``), which X needs and which settles after the first stage.
    * - Minimum period
      - The shortest CLK period, 50 % duty, at 0.1225 ns slew and 8.8 fF, at which Q comes within a tenth of the swing of each rail in every one of eight cycles, before the next edge can move it
    * - Internal energy
@@ -99,8 +99,8 @@ The table gives the transients of each part at their caps: every search at its f
      - 201
    * - div2_1
      - pulses
-     - high and low CLK, low RESET_B, 3 slews each; minimum period
-     - 138
+     - high and low CLK from five starts, low RESET_B from two, 3 slews each; minimum period
+     - 516
    * - mux2_1
      - tables
      - A0 and A1 to X and RESET_B to X, 25 points with two runs each, 16 leakage states
@@ -118,12 +118,12 @@ The table gives the transients of each part at their caps: every search at its f
      - high and low A0 and A1, low RESET_B, 3 slews each
      - 210
 
-That is 16 ngspice processes and at most 1,480 transients a corner. ``tests/test_characterise_run.py`` checks that the last ``make lib`` started exactly one process for each part of this plan, from the launch count that each part records in ``build/char/launches.json``.
+That is 16 ngspice processes and at most 1,858 transients a corner. ``tests/test_characterise_run.py`` checks that the last ``make lib`` started exactly one process for each part of this plan, from the launch count that each part records in ``build/char/launches.json``.
 
 Figures
 -------
 
-The Liberty files committed with ``317d1a7`` were written by ``make lib`` on the characteriser of that commit, which ran 1,570 transients in 16 processes. The table compares the table centres (0.1225 ns, 8.8 fF) with the kit's at the same slew and load, interpolated in its tables. The kit has no ``clkmux2_1`` in sky130_fd_sc_hd, so its ``mux2_1`` stands in for the mux.
+The Liberty files committed with ``3be8ee7`` were written by ``make lib`` on the characteriser of that commit, which ran 1,776 transients in 16 processes. The table compares the table centres (0.1225 ns, 8.8 fF) with the kit's at the same slew and load, interpolated in its tables. The kit has no ``clkmux2_1`` in sky130_fd_sc_hd, so its ``mux2_1`` stands in for the mux.
 
 .. list-table::
    :header-rows: 1
@@ -145,5 +145,37 @@ The Liberty files committed with ``317d1a7`` were written by ``make lib`` on the
      - 314.6 / 727.1
 
 The minimum period of ``mesa_clk__div2_1`` is 0.558 ns at tt and 0.959 ns at ss. ``tests/test_min_period.py`` found the cell dividing at 1.05 times the tt figure and missing edges at 0.9 times it, with its own deck. Scratch runs of the same deck, which are not part of the test, put its limit between 0.546 and 0.548 ns, 2 % below the Liberty figure.
+
+The minimum pulse widths of ``mesa_clk__div2_1`` at 0.01 ns slew from each start, from the same run of ``make lib``, are in the table; the Liberty holds the longest of each pulse. At 0.5 and 1.5 ns slew every start works at the pulse's own edges, 0.834 and 2.501 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pulse
+     - Start
+     - tt (ns)
+     - ss (ns)
+   * - high CLK
+     - Q low long held, after a reset, after a toggle
+     - 0.305, 0.304, 0.302
+     - 0.530, 0.530, 0.530
+   * - high CLK
+     - Q high long held, after a toggle
+     - 0.122, 0.122
+     - 0.210, 0.210
+   * - low CLK
+     - Q low long held, after a reset, after a toggle
+     - 0.210, 0.202, 0.210
+     - 0.370, 0.370, 0.386
+   * - low CLK
+     - Q high long held, after a toggle
+     - 0.354, 0.354
+     - 0.594, 0.594
+   * - low RESET_B
+     - Q high long held, after a toggle
+     - 0.170, 0.170
+     - 0.279, 0.275
+
+``tests/test_div2_pulse.py`` simulates each Liberty width at 0.01 ns slew again from the five starts, with decks of its own and a 2 ps step. On the Liberty of ``3be8ee7`` the push-out at that width was at most 4.6 % (ss, low pulse from Q high long held), and 0.9 of the width gave 11.0 to 15.5 % from Q high for the low pulse and 6.1 to 7.9 % from Q low for the high pulse.
 
 The sign-off tool simulates the mux's delays, slews, capacitances, energies, leakage and the low pulses of its clocks again, but no input sequence shows it the select and reset constraints or the high clock pulses, because X does not change with them. ``tests/test_mux_constraints.py`` checks the setup, hold, recovery and removal against A0 at the first table point with decks of its own and a 2 ps step.

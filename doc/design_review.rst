@@ -103,7 +103,7 @@ A review of the plan for the next five pieces of work, made after the first cell
      - Twelve five-by-five constraint tables of the mux at eight search steps are about 2,400 transients a corner, or 21 minutes for one process.
      - major
      - Constraint tables of three by three, searches started from the neighbour's bracket, and a point count per cell and arc written before coding.
-     - The point budget in ``doc/characterisation.rst`` (three-by-three tables, at most 1,480 transients a corner in 16 processes), the launch count of ``tests/test_characterise_run.py`` and the two-core time of ``make lib`` in ``doc/ci.rst``.
+     - The point budget in ``doc/characterisation.rst`` (three-by-three tables, at most 1,858 transients a corner in 16 processes), the launch count of ``tests/test_characterise_run.py`` and the two-core time of ``make lib`` in ``doc/ci.rst``.
    * - 17
      - Taps at 27.5 and 55.5 um in a 60 um row pass a test of one tap per pitch from both ends, yet leave diffusion 27 um from a tap.
      - major
@@ -149,3 +149,8 @@ A review of the plan for the next five pieces of work, made after the first cell
      - critical
      - Synchronisers reset by ready, set once the closed latch has decided.
      - ``tests/test_mux_reset_select.py``, extracted mux, tt and ss.
+   * - 2
+     - The low CLK pulse of div2_1 was searched only from Q low long held; from Q high, the Liberty's 0.21 ns gave 89 % push-out at tt.
+     - major
+     - Searched from five starts; the longest written.
+     - ``tests/test_div2_pulse.py``, extracted, tt and ss.
