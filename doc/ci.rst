@@ -33,6 +33,8 @@ With the mux's ready and its release sweep, ``.ci/run`` of commit ``714ca52``, i
 
 ``make lib`` stays under its 15 minute limit on two cores with about 6 minutes to spare. The mux's parts take most of it. In that run its tables took 163 s at tt and 198 s at ss, its reset constraints 99 and 163 s, its select constraints 90 and 143 s and its pulse widths 29 and 47 s, against at most 21 s for each part of the other cells.
 
+With the divider's pulse widths searched from five starts, ``.ci/run`` of commit ``fe726d4``, in a fresh clone with an empty ``HOME`` under ``taskset -c 0,1``, passed the same way with ``make test`` taking 2,210 s: the virtual environment 79 s, GDS, LEF and extraction 29 s, ``make lib`` 409 s for 1,776 transients, ``make block`` 74 s, pytest 914 s for 661 tests and one listed miss, the audits 20 s and ``signoff run`` 685 s (``arcs`` 592 s, beside the other checks). ``signoff run --only arcs`` alone on two other cores took 322 s on that clone and 315 s on a copy of it with the Liberty files of ``317d1a7``.
+
 ``.ci/run`` of commit ``bfe2ec6``, in a fresh clone with an empty ``HOME`` under ``taskset -c 0,1``, passed with ``make test`` taking 178 s. With the divide-by-2 cell, ``.ci/run`` of commit ``747caab`` passed the same way in 226 s, of which ``make test`` took 225 s (pytest 18.9 s for 243 tests). With the clock mux and its glitch bench, ``.ci/run`` of commit ``7ff2492`` passed the same way in 401 s, of which ``make test`` took 400 s (pytest 64.2 s for 371 tests and one listed miss).
 
 The table gives each step's time on two cores (``taskset -c 0,1``), measured on 2026-12-20 in a fresh clone of commit ``28cc292`` with an empty ``HOME``, each step run on its own after the one before. The pytest figure is from a second run once the GDS had been built, as ``make test`` runs it.
