@@ -37,9 +37,9 @@ AFTER = 5e-9  # Q judged at its rail this long after the pulse's second edge
 STEP = 2e-12  # s, largest time step: eight steps on a 10 ps slew's 17 ps ramp
 
 PUSH_OUT = 0.05  # the definition's push-out
-RESIMULATION = 2e-12  # the brief's re-simulation allowance
+RESIMULATION = 2e-12  # allowance for the same delay simulated again with another deck and step
 RAIL = 0.1  # Q within this share of the swing from its rail
-SHORTER = 0.9  # a pulse this share of the Liberty's width must fail from one state of Q
+SHORTER = 0.9  # a pulse this share of the Liberty's width must fail from at least one start
 
 
 class PulseError(RuntimeError):
@@ -186,7 +186,7 @@ def push_out(delay: float, reference: float) -> float:
 
 
 def works(delay: float, reference: float) -> bool:
-    """Within the definition's push-out, with the brief's re-simulation allowance."""
+    """Within the definition's push-out, plus the allowance for a delay simulated again."""
     return delay <= (1 + PUSH_OUT) * reference + RESIMULATION
 
 

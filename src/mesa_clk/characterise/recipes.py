@@ -424,10 +424,9 @@ class Divider(Recipe):
             raise CharacteriseError(f"no pulse start {start}")
         timeline.edge(pin, first, slew)
         timeline.edge(pin, first + width, slew)
-        if pin == "CLK":
-            measured_at, level = (first, 1 - q) if high else (first + width, 1 - q)
-        else:
-            measured_at, level = first, 0
+        # a CLK pulse toggles Q at its rising edge; a RESET_B pulse clears Q at its falling one
+        measured_at = first + width if pin == "CLK" and not high else first
+        level = 1 - q if pin == "CLK" else 0
         stop = first + width + ramp + window
         waves = self.bench.transient(timeline.sources(), {"Q": CONSTRAINT_LOAD}, state, stop, step=SEARCH_STEP)
         if not settled(waves, "Q", self.vdd, q, first - ramp / 2, 0.1):
