@@ -25,7 +25,7 @@ Clock mux
    * - RESET_B
      - input
      - signal
-     - Asynchronous reset, active low, which holds X low
+     - Asynchronous reset, active low, which holds X low, and which is needed once after power-up
    * - X
      - output
      - signal
@@ -89,6 +89,8 @@ A handover therefore takes two falling edges of the old clock and then two of th
 
 Reset
 -----
+
+Hold RESET_B low at power-up. Until the first reset the synchronisers can start with both enables high, and X then passes both clocks at once.
 
 RESET_B low clears both synchronisers at once through ready, so both enables fall and X goes low without waiting for a clock. While RESET_B is low, hs follows S. After RESET_B rises, the latch closes and ready rises once hs has settled. X then follows the clock that S selected, from its first rising edge after two of its falling edges after ready has risen. A falling edge that comes before ready is not counted. The Liberty's recovery of RESET_B against A0 and A1 gives how long before a falling edge RESET_B must rise for that edge to count. At the table centre of the Liberty of commit ``317d1a7`` that is 0.462 ns against A0 and 0.485 ns against A1 at tt (0.880 and 0.931 ns at ss). RESET_B falling takes X low in 0.904 ns at tt (1.474 ns at ss) with a handover pending, the slower case, since RESET_B then has to open the held select before ready can fall.
 
