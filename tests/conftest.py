@@ -102,3 +102,20 @@ def extract_afresh(cells: list[str], folder: Path, who: str) -> dict[str, Path]:
     if absent:
         pytest.fail(f"signoff extract wrote no {', '.join(absent)}")
     return netlists
+
+
+def short_source_drains(layout: db.Layout, length: float) -> db.Region:
+    """Where diffusion stops less than length (um) past a gate, across the whole of its width: each gate, the poly over
+    diffusion, swept by length both ways along x, less the diffusion. The cells' gates all run along y.
+
+    A layout with no diffusion or no poly layer can't be measured and raises ValueError.
+    """
+    from mesa_audit.tech import LAYER, layer_tuple
+
+    for layer in (LAYER.DIFF, LAYER.POLY):
+        if layout.find_layer(*layer_tuple(layer)) is None:
+            raise ValueError(f"no layer {layer_tuple(layer)} to measure gates on")
+    diff = region(layout, layer_tuple(LAYER.DIFF))
+    gates = diff & region(layout, layer_tuple(LAYER.POLY))
+    reach = round(length * 1000)
+    return gates.minkowski_sum(db.Edge(-reach, 0, reach, 0)) - diff

@@ -11,11 +11,11 @@ SIZES = {"mesa_clk__div2_1": {"wn_clk": 0.42, "wp_clk": 0.42, "wp_ti3": 0.49, "w
 def div2(name: str = "mesa_clk__div2_1", size: dict | None = None):
     size = size or SIZES[name]
     cell = frame(name, columns=9)
-    edges, right = columns()
-    if right > cell.width - DIFF_LEFT:
-        raise ValueError(f"{name}: the diffusion ends at {right}, too near the cell's side")
+    edges, _ = columns()
     d = Drawing(cell, edges)
     shapes = flop(d, size, top_gate="output", data="toggle")
+    if shapes.diff_right > cell.width - DIFF_LEFT:
+        raise ValueError(f"{name}: the diffusion ends at {shapes.diff_right}, too near the cell's side")
 
     # pins: CLK on the clock inverter's gate, RESET_B on row 3, Q on the output inverter's drain
     d.pin("CLK", "li1", *shapes.clock)

@@ -179,6 +179,7 @@ class FlopShapes:
     s2_met1: tuple          # s2's met1 line in the top half
     top_drain: tuple | None  # li1 strap of the top inverter's drain
     top_input: tuple | None  # li1 strip on the top inverter's gate, when it is not s2's output inverter
+    diff_right: float       # the right end of the diffusion, in the block's own x, over both halves
 
 
 def flop(d: Drawing, size: dict, top_gate: str | None = "output", data: str = "toggle", channel: bool = False):
@@ -223,12 +224,36 @@ def flop(d: Drawing, size: dict, top_gate: str | None = "output", data: str = "t
     if top_gate != "output" and size["wp_out"] > 0.42:
         raise ValueError(f"{name}: a top inverter pfet wider than 0.42 um comes too near the slave keeper's s2 contact")
 
+    # Slave input pfets wider than the p strip widen it from c2 to poly.7 past g5. The gap from g5 to g6 can't hold
+    # that and poly.4 as well, so the top half's g6, c35, g7 and c4 then move right, and g7 turns in the middle.
+    strip_p = snap(P_TOP - p_bottom)
+    ti3_end = snap(d.x("g5") + 0.15 + rule("poly.7"))
+    moved = 0.0
+    if size["wp_ti3"] > strip_p:
+        moved = max(0.0, snap(ti3_end + rule("poly.4") - d.x("g6")))
+    if moved and channel:
+        raise ValueError(f"{name}: a slave input pfet wider than {strip_p} um moves the slave NAND, which the channel "
+                         "layout doesn't do")
+
+    def tx(slot):
+        """The left edge of a slot in the top half."""
+        return snap(x0(slot) + (moved if slot in ("g6", "c35", "g7", "c4") else 0.0))
+
+    def tx1(slot):
+        return snap(tx(slot) + LICON)
+
+    def tc(slot):
+        return snap(c(slot) + tx(slot) - x0(slot))
+
+    top_right = snap(right + moved)
+
     # diffusions: one N and one P strip in each half, wider where the sizes ask for it
     top_left = DIFF_LEFT if top_gate else snap(x0("c1") - DIFF_ENCLOSURE)
     for top in (False, True):
         left = top_left if top else DIFF_LEFT
-        d.rect(LAYER.DIFF, left, N_STRIP[0], right, N_STRIP[1], top)
-        d.rect(LAYER.DIFF, left, p_bottom, right, P_TOP, top)
+        end = top_right if top else right
+        d.rect(LAYER.DIFF, left, N_STRIP[0], end, N_STRIP[1], top)
+        d.rect(LAYER.DIFF, left, p_bottom, end, P_TOP, top)
     # Wider inverter devices keep poly.7 past their gate and poly.4 before the next one.
     step = snap(d.x("g1") + 0.15 + rule("poly.7"))
     if step > d.x("g2") - rule("poly.4"):
@@ -238,7 +263,7 @@ def flop(d: Drawing, size: dict, top_gate: str | None = "output", data: str = "t
     if top_gate:
         d.rect(LAYER.DIFF, DIFF_LEFT, N_STRIP[0], step, snap(N_STRIP[0] + size["wn_out"]), top=True)
         d.rect(LAYER.DIFF, DIFF_LEFT, top_p_inner, step, P_TOP, top=True)
-    d.rect(LAYER.DIFF, c("c2"), snap(P_TOP - size["wp_ti3"]), c("c3"), P_TOP, top=True)
+    d.rect(LAYER.DIFF, c("c2"), snap(P_TOP - size["wp_ti3"]), ti3_end, P_TOP, top=True)
 
     # gates of both halves
     n_end, p_end = snap(N_STRIP[0] - ENDCAP), snap(p_bottom - ENDCAP)
@@ -256,8 +281,9 @@ def flop(d: Drawing, size: dict, top_gate: str | None = "output", data: str = "t
     d.gate("g4", n_end, JOG[1], top=True)                 # Y, N part: CLK from the top jog
     d.gate("g5", n_end, far)                              # m2, whole height
     d.gate("g6", n_end, CUT_END)                          # m1
-    d.gate("g6", n_end, CUT_END, top=True)                # s1
-    d.gate("g7", n_end, far)                              # RESET_B, whole height
+    d.rect(LAYER.POLY, tx("g6"), n_end, tx("g6") + 0.15, CUT_END, top=True)  # s1
+    d.gate("g7", n_end, mirror(CUT_END))                  # RESET_B, whole height, turning in the middle
+    d.rect(LAYER.POLY, tx("g7"), n_end, tx("g7") + 0.15, mirror(CUT_END), top=True)
 
     # jogs: X's P parts to Y's N parts carry CLK, and the clock inverter's gate reaches X through the middle
     for top in (False, True):
@@ -272,7 +298,7 @@ def flop(d: Drawing, size: dict, top_gate: str | None = "output", data: str = "t
     d.poly_pad(c("g4"), *MIDDLE_LICON)                    # clkb to Y, in the middle
     d.poly_pad(c("g5"), *ROW3)                            # m2
     d.poly_pad(c("g6"), *ROW1)                            # m1
-    d.poly_pad(c("g6"), *ROW1, top=True)                  # s1
+    d.poly_pad(tc("g6"), *ROW1, top=True)                 # s1
     if top_gate == "output":
         d.rect(LAYER.POLY, d.x("g1"), bridge_licon[0] - 0.08, d.x("g2") + 0.15, bridge_licon[1] + 0.08, top=True)
         d.poly_pad(c("c1"), *bridge_licon, top=True)      # s2 to both top gates
@@ -293,17 +319,20 @@ def flop(d: Drawing, size: dict, top_gate: str | None = "output", data: str = "t
             n_row, p_row = rows
             if top and slot == "c0":
                 n_row = N_LICON
+            x = tc(slot) if top else c(slot)
             if n_row:
-                d.licon(c(slot), *n_row, top)
+                d.licon(x, *n_row, top)
             if p_row:
-                d.licon(c(slot), *p_row, top)
+                d.licon(x, *p_row, top)
 
     # supplies: n sources down to the VGND rails, p sources through the middle to the VPWR rail
     for slot in ("c1", "c3"):
         for top in (False, True):
             d.li(x0(slot), 0.0, x1(slot), N_LICON[1] + 0.08, top)
+    # each strap covers the mcon on the VPWR rail from both halves, so that it stays whole where c4 moves
     for slot in ("c1", "c3", "c4"):
-        d.li(x0(slot), P_LICON[0] - 0.08, x1(slot), mirror(P_LICON[0] - 0.08))
+        d.li(x0(slot), P_LICON[0] - 0.08, x1(slot), 2.72 + HALF)
+        d.li(tx(slot), P_LICON[0] - 0.08, tx1(slot), 2.72 + HALF, top=True)
         d.mcon(c(slot), 2.72)
 
     # clock inverter output clkb: c0 strap, met1 to X's bottom pad and to the lane at Y
@@ -376,23 +405,23 @@ def flop(d: Drawing, size: dict, top_gate: str | None = "output", data: str = "t
 
     # top: s1 strap from the middle to the n drain, row 1 to the NAND input
     d.li(x0("c2"), s1_bottom, x1("c2"), mirror(N_LICON[0] - 0.08))
-    d.li(x0("c2"), mirror(ROW1[1]), c("g6") + HALF + 0.08, mirror(ROW1[0]))
+    d.li(x0("c2"), mirror(ROW1[1]), tc("g6") + HALF + 0.08, mirror(ROW1[0]))
 
     # top: s2 from the NAND output by met1 to the keeper's pad, and to the n drain by met1 or by a li1 bar past g7
     d.li(s2_pad - HALF, bridge_licon[0] - 0.08, s2_pad + HALF, bridge_licon[1] + 0.08, top=True)
     d.landing(s2_pad, sum(bridge_licon) / 2, top=True)
-    d.li(x0("c35"), P_LICON[0] - 0.08, x1("c35"), P_LICON[1] + 0.08, top=True)
-    d.landing(c("c35"), M2_MET1, top=True)
+    d.li(tx("c35"), P_LICON[0] - 0.08, tx1("c35"), P_LICON[1] + 0.08, top=True)
+    d.landing(tc("c35"), M2_MET1, top=True)
     if channel:
         d.li(x0("c35"), TOP_BAR[0], x1("c4"), TOP_BAR[1], top=True)
         d.li(x0("c35"), TOP_BAR[0], x1("c35"), P_LICON[1] + 0.08, top=True)
         d.li(x0("c4"), N_LICON_HIGH[0] - 0.08, x1("c4"), TOP_BAR[1], top=True)
         s2_end = c("c35")
     else:
-        d.li(x0("c4"), N_LICON_HIGH[0] - 0.08, x1("c4"), N_LICON_HIGH[1] + 0.08, top=True)
-        d.landing(c("c4"), N_MCON_HIGH, top=True)
-        d.met1(c("c4") - 0.07, N_MCON_HIGH, c("c4") + 0.07, M2_MET1, top=True)
-        s2_end = c("c4")
+        d.li(tx("c4"), N_LICON_HIGH[0] - 0.08, tx1("c4"), N_LICON_HIGH[1] + 0.08, top=True)
+        d.landing(tc("c4"), N_MCON_HIGH, top=True)
+        d.met1(tc("c4") - 0.07, N_MCON_HIGH, tc("c4") + 0.07, M2_MET1, top=True)
+        s2_end = tc("c4")
     s2_met1 = (s2_pad - 0.07, M2_MET1 - 0.07, s2_end + 0.07, M2_MET1 + 0.07)
     d.met1(*s2_met1, top=True)
     d.met1(s2_pad - 0.07, sum(bridge_licon) / 2, s2_pad + 0.07, M2_MET1, top=True)
@@ -405,7 +434,7 @@ def flop(d: Drawing, size: dict, top_gate: str | None = "output", data: str = "t
     if top_gate == "inverter":
         top_input = (c("g1") - HALF, in_licon[0] - 0.08, c("g1") + HALF, PIN_TOP)
         d.li(*top_input, top=True)
-    return FlopShapes(clock, data_landing, reset, upper(s2_met1), upper(top_drain), upper(top_input))
+    return FlopShapes(clock, data_landing, reset, upper(s2_met1), upper(top_drain), upper(top_input), top_right)
 
 
 def upper(shape):
