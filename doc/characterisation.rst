@@ -123,7 +123,7 @@ That is 16 ngspice processes and at most 1,858 transients a corner. ``tests/test
 Figures
 -------
 
-The Liberty files committed with ``3be8ee7`` were written by ``make lib`` on the characteriser of that commit, which ran 1,776 transients in 16 processes. The table compares the table centres (0.1225 ns, 8.8 fF) with the kit's at the same slew and load, interpolated in its tables. The kit has no ``clkmux2_1`` in sky130_fd_sc_hd, so its ``mux2_1`` stands in for the mux.
+The Liberty files committed with ``1a9501f`` were written by ``make lib`` on the characteriser of that commit, which ran 1,775 transients in 16 processes. The table compares the table centres (0.1225 ns, 8.8 fF) with the kit's at the same slew and load, interpolated in its tables. The kit has no ``clkmux2_1`` in sky130_fd_sc_hd, so its ``mux2_1`` stands in for the mux.
 
 .. list-table::
    :header-rows: 1
@@ -132,8 +132,8 @@ The Liberty files committed with ``3be8ee7`` were written by ``make lib`` on the
      - tt, rise / fall (ps)
      - ss, rise / fall (ps)
    * - ``mesa_clk__div2_1`` CLK to Q
-     - 543.0 / 332.5
-     - 884.1 / 554.4
+     - 542.8 / 332.5
+     - 883.8 / 554.3
    * - ``sky130_fd_sc_hd__dfrbp_1`` CLK to Q
      - 418.8 / 469.9
      - 795.4 / 942.2
@@ -144,7 +144,7 @@ The Liberty files committed with ``3be8ee7`` were written by ``make lib`` on the
      - 181.9 / 346.5
      - 314.6 / 727.1
 
-The minimum period of ``mesa_clk__div2_1`` is 0.558 ns at tt and 0.959 ns at ss. ``tests/test_min_period.py`` found the cell dividing at 1.05 times the tt figure and missing edges at 0.9 times it, with its own deck. Scratch runs of the same deck, which are not part of the test, put its limit between 0.546 and 0.548 ns, 2 % below the Liberty figure.
+The minimum period of ``mesa_clk__div2_1`` is 0.558 ns at tt and 0.939 ns at ss. ``tests/test_min_period.py`` found the cell dividing at 1.05 times the tt figure and missing edges at 0.9 times it, with its own deck. Scratch runs of the same deck, which are not part of the test, put its limit between 0.546 and 0.548 ns, 2 % below the Liberty figure.
 
 The minimum pulse widths of ``mesa_clk__div2_1`` at 0.01 ns slew from each start, from the same run of ``make lib``, are in the table; the Liberty holds the longest of each pulse. At 0.5 and 1.5 ns slew every start works at the pulse's own edges, 0.834 and 2.501 ns.
 
@@ -157,7 +157,7 @@ The minimum pulse widths of ``mesa_clk__div2_1`` at 0.01 ns slew from each start
      - ss (ns)
    * - high CLK
      - Q low long held, after a reset, after a toggle
-     - 0.305, 0.304, 0.302
+     - 0.304, 0.304, 0.302
      - 0.530, 0.530, 0.530
    * - high CLK
      - Q high long held, after a toggle
@@ -174,7 +174,7 @@ The minimum pulse widths of ``mesa_clk__div2_1`` at 0.01 ns slew from each start
    * - low RESET_B
      - Q high long held, after a toggle
      - 0.170, 0.170
-     - 0.279, 0.275
+     - 0.279, 0.288
 
 ``tests/test_div2_pulse.py`` simulates each Liberty width at 0.01 ns slew again from the five starts, with decks of its own and a 2 ps step. On the Liberty of ``3be8ee7`` the push-out at that width was at most 4.6 % (ss, low pulse from Q high long held), and 0.9 of the width gave 11.0 to 15.5 % from Q high for the low pulse and 6.1 to 7.9 % from Q low for the high pulse.
 

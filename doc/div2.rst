@@ -75,7 +75,7 @@ The schematic in ``cells/spice/mesa_clk__div2_1.spice`` is written directly in S
 Layout
 ------
 
-The cell is nine columns wide (4.14 by 5.44 um, 22.52 um²), 0.783 of ``sky130_fd_sc_hd__dfrbp_1``'s 28.78 um². The master latch and the clock inverter sit in the bottom half, and the slave latch and the output inverter in the top half. Both halves share one column plan, so that four poly columns run through the middle under the VPWR rail:
+The cell is nine columns wide (4.14 by 5.44 um, 22.52 um²), 0.783 of ``sky130_fd_sc_hd__dfrbp_1``'s 28.78 um². The master latch and the clock inverter sit in the bottom half, and the slave latch and the output inverter in the top half. Both halves share one column plan, so that four poly columns run through the middle under the VPWR rail. In the top half the diffusion of the 0.49 um slave input pfets reaches from c2 to 0.25 um past g5 (poly.7), and g6 keeps 0.075 um from its end (poly.4), so the top half's g6, c35, g7 and c4 sit 0.045 um right of the bottom half's:
 
 .. list-table::
    :header-rows: 1
@@ -111,16 +111,16 @@ The cell is nine columns wide (4.14 by 5.44 um, 22.52 um²), 0.783 of ``sky130_f
    * - g7
      - RESET_B
      - RESET_B
-     - RESET_B
+     - RESET_B, turning 0.045 um right
 
 The outputs of each latch's two clocked inverters share the diffusion contact between X and Y. In each gap the pfet part of X turns in poly to Y's nfet, so CLK reaches all four clocked nfets and pfets without a contact. clkb reaches X's nfets through contacts: in the bottom half from the clock inverter's drain by met1, and in the top half by a li1 lane that rises from Y's contact in the middle and a short met1 step over the s1 contact. s1 descends into the middle and runs in li1 to the master input's lane. m2 and s2 leave their NANDs in met1 over the p diffusion. The cell uses no met2, and its met1 other than the rails is in the LEF as obstruction.
 
-``flop()`` in ``src/mesa_clk/layout/flop.py`` draws this flip-flop, and ``src/mesa_clk/layout/div2.py`` calls it once. ``mesa_clk__mux2_1`` calls it four times, as the two synchroniser stages of each side, with the data input on a pin and a met1 channel over it (``doc/cells.rst``). After the function was split out, the divider's GDS was compared with the one drawn before by an XOR in KLayout, which found no difference.
+``flop()`` in ``src/mesa_clk/layout/flop.py`` draws this flip-flop, and ``src/mesa_clk/layout/div2.py`` calls it once. ``mesa_clk__mux2_1`` calls it four times, as the two synchroniser stages of each side, with the data input on a pin and a met1 channel over it (``doc/cells.rst``). After the function was split out, the divider's GDS was compared with the one drawn before by an XOR in KLayout, which found no difference. ``flop()`` moves the top half's slave NAND only for slave input pfets wider than the 0.42 um p strip, so the mux's flip-flops, at 0.42 um, keep one column plan in both halves.
 
 Figures
 -------
 
-The figures below are from ``signoff run signoff/mesa_clk.toml`` and ``signoff sim signoff/mesa_clk.toml duty`` on the extracted layout, run on 2026-12-20 at commit ``7cf61ba``, and from the schematic sweep of the same day (``make sweep-div2``).
+The figures below are from ``signoff run signoff/mesa_clk.toml`` and ``signoff sim signoff/mesa_clk.toml duty`` on the extracted layout, run on 2026-12-24 at commit ``1a9501f``, and from the schematic sweep of 2026-12-20 (``make sweep-div2``).
 
 .. list-table::
    :header-rows: 1
@@ -134,7 +134,7 @@ The figures below are from ``signoff run signoff/mesa_clk.toml`` and ``signoff s
      -
      - lvs
    * - Wiring capacitance (fF)
-     - 10.48
+     - 10.49
      -
      - pex
    * - Duty at 100 MHz (%)
@@ -152,5 +152,5 @@ The figures below are from ``signoff run signoff/mesa_clk.toml`` and ``signoff s
 
 The duty stays below 50 % because Q rises through the slave's two series pfets after clkb has fallen, while it falls through the slave's clocked nfet, which CLK drives directly. The slave input pfets are therefore 0.49 um, the widest that keeps the top gap's poly jog clear of their gate end.
 
-Liberty, its arcs, the energy against ``dfrbp_1`` and the shortest dividing period are not built yet, and stand in ``signoff/pending``.
+The Liberty files, with the shortest dividing period, are described in ``doc/characterisation.rst``. The energy bench, and with it the energy against ``dfrbp_1``, is not built yet, and stands in ``signoff/pending`` as ``energy_div2_1``.
 
